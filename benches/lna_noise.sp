@@ -33,14 +33,14 @@ xdut rfin lop lon ifp ifn hg en iref vdd 0 orobal
 * Copies of the LNA load unit and of Rp outside the IP give their resistance at the corner, so
 * the operating point below reads branch currents from node voltages alone. RLCS is 16/3 units.
 vunit unit_top 0 1
-xunit unit_top 0 0 rppd w=3u l=6u b=0
+xunit unit_top 0 0 rppd w=3u l=6.6u b=0
 vrpref rpref_top 0 1
 xrpref rpref_top 0 0 rppd w=3u l=4.35u b=0
 
 * RPPD NOISE CHECK
 * A lone load unit fed by a current source must show 4kTR at its node.
 icheck 0 check dc 0 ac 1
-xcheck check 0 0 rppd w=3u l=6u b=0
+xcheck check 0 0 rppd w=3u l=6.6u b=0
 
 .control
 set num_threads=1

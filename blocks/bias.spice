@@ -39,9 +39,17 @@ xlna_fb_rf lna_fb_ref vb_fb vss rppd w=0.5u l=95u b=0              ; 50 kohm, 1.
 xlna_fb_off vb_fb hg_enb vss vss sg13_lv_nmos w=1u l=0.13u
 xlna_fb_c vb_fb vss cap_cmim w=36u l=36u                           ; 1.9 pF, AC ground for the FB gate resistors above 10 MHz
 
-xlna_cs_mir lna_cs_sw pmir vdd vdd sg13_lv_pmos w=16u l=1u ng=2    ; 50 uA, one PMOS unit
-xlna_cs_sw vb_cs hg_enb lna_cs_sw vdd sg13_lv_pmos w=4u l=0.13u
-xlna_cs_rep vb_cs vb_cs vss vss sg13_lv_nmos w=1.67u l=0.13u ng=1  ; CS at 1:93, 6 mA with its drain at 0.6 V
+xlna_cs_mir1 lna_cs_sw pmir vdd vdd sg13_lv_pmos w=16u l=1u ng=2   ; 450 uA, nine PMOS units
+xlna_cs_mir2 lna_cs_sw pmir vdd vdd sg13_lv_pmos w=16u l=1u ng=2
+xlna_cs_mir3 lna_cs_sw pmir vdd vdd sg13_lv_pmos w=16u l=1u ng=2
+xlna_cs_mir4 lna_cs_sw pmir vdd vdd sg13_lv_pmos w=16u l=1u ng=2
+xlna_cs_mir5 lna_cs_sw pmir vdd vdd sg13_lv_pmos w=16u l=1u ng=2
+xlna_cs_mir6 lna_cs_sw pmir vdd vdd sg13_lv_pmos w=16u l=1u ng=2
+xlna_cs_mir7 lna_cs_sw pmir vdd vdd sg13_lv_pmos w=16u l=1u ng=2
+xlna_cs_mir8 lna_cs_sw pmir vdd vdd sg13_lv_pmos w=16u l=1u ng=2
+xlna_cs_mir9 lna_cs_sw pmir vdd vdd sg13_lv_pmos w=16u l=1u ng=2
+xlna_cs_sw vb_cs hg_enb lna_cs_sw vdd sg13_lv_pmos w=32u l=0.13u ng=4
+xlna_cs_rep vb_cs vb_cs vss vss sg13_lv_nmos w=12u l=0.13u ng=2    ; two whole CS fingers (1:13), so the CS current spreads no more than the CG current
 xlna_cs_off vb_cs hg_enb vss vss sg13_lv_nmos w=1u l=0.13u
 xlna_cs_c vb_cs vss cap_cmim w=20u l=20u
 
@@ -49,18 +57,20 @@ xlna_cs_c vb_cs vss cap_cmim w=20u l=20u
 * Each pair replica sits under a long self-cascode, so it runs near the pair's drain voltage
 * (0.35 to 0.45 V). A plain diode runs 0.3 V higher and the L=0.13u pair then carries 20% less.
 xmix_hg_mir mix_hg_sw pmir vdd vdd sg13_lv_pmos w=32u l=1u ng=4     ; 100 uA, two PMOS units
-xmix_hg_sw vb_mhg hg_enb mix_hg_sw vdd sg13_lv_pmos w=16u l=0.13u   ; opens the replica outside HG, 30 mV drop
-xmix_hg_cas vb_mhg vb_mhg mix_hg_x vss sg13_lv_nmos w=32u l=1u ng=4  ; 0.38 V at gm/ID 13
-xmix_hg_rep mix_hg_x vb_mhg vss vss sg13_lv_nmos w=2u l=0.13u ng=1  ; one finger of the HG pair (1:10)
+xmix_hg_sw mix_hg_ref hg_enb mix_hg_sw vdd sg13_lv_pmos w=16u l=0.13u   ; opens the replica outside HG, 30 mV drop
+xmix_hg_cas mix_hg_ref mix_hg_ref mix_hg_x vss sg13_lv_nmos w=32u l=1u ng=4  ; 0.38 V at gm/ID 13
+xmix_hg_rep mix_hg_x mix_hg_ref vss vss sg13_lv_nmos w=2u l=0.13u ng=1  ; one finger of the HG pair (1:10)
+xmix_hg_rf mix_hg_ref vb_mhg vss rppd w=0.5u l=95u b=0                ; 50 kohm, 1.7 MHz with the line capacitor
 xmix_hg_off vb_mhg hg_enb vss vss sg13_lv_nmos w=1u l=0.13u
-xmix_hg_c vb_mhg vss cap_cmim w=20u l=20u
+xmix_hg_c vb_mhg vss cap_cmim w=36u l=36u                           ; 1.9 pF
 
 xmix_lg_mir mix_lg_sw pmir vdd vdd sg13_lv_pmos w=32u l=1u ng=4     ; 100 uA, two PMOS units
-xmix_lg_sw vb_mlg lg_enb mix_lg_sw vdd sg13_lv_pmos w=16u l=0.13u   ; opens the replica outside LG, 30 mV drop
-xmix_lg_cas vb_mlg vb_mlg mix_lg_x vss sg13_lv_nmos w=32u l=1u ng=4  ; 0.38 V at gm/ID 13
-xmix_lg_rep mix_lg_x vb_mlg vss vss sg13_lv_nmos w=2u l=0.13u ng=1  ; one finger of the LG pair (1:12)
+xmix_lg_sw mix_lg_ref lg_enb mix_lg_sw vdd sg13_lv_pmos w=16u l=0.13u   ; opens the replica outside LG, 30 mV drop
+xmix_lg_cas mix_lg_ref mix_lg_ref mix_lg_x vss sg13_lv_nmos w=32u l=1u ng=4  ; 0.38 V at gm/ID 13
+xmix_lg_rep mix_lg_x mix_lg_ref vss vss sg13_lv_nmos w=2.75u l=0.18u ng=1  ; one finger of the LG pair (1:14)
+xmix_lg_rf mix_lg_ref vb_mlg vss rppd w=0.5u l=95u b=0                ; 50 kohm, 1.7 MHz with the line capacitor
 xmix_lg_off vb_mlg lg_enb vss vss sg13_lv_nmos w=1u l=0.13u
-xmix_lg_c vb_mlg vss cap_cmim w=20u l=20u
+xmix_lg_c vb_mlg vss cap_cmim w=36u l=36u                           ; 1.9 pF
 
 * vb_lo sits one switch Vgs above a resistor copy of the pair drain at the LO crossing. The rsil
 * load over an rppd foot makes that drain level follow vdd and the rsil drop at half slope, so the

@@ -10,20 +10,20 @@ xrhn ghn vb_mhg vss rppd w=1u l=11.3u b=0
 * LG INPUT COUPLING
 * Two sections near 150 MHz, because the balun output carries about 0.5 V/V of supply ripple
 * at 20 MHz that one section would pass to the LG pair.
-xcl1p rfp_lg lg1p cap_cmim w=18.3u l=18.3u                   ; 500 fF
-xcl1n rfn_lg lg1n cap_cmim w=18.3u l=18.3u
-xrl1p lg1p vb_mlg vss rppd w=1u l=7.5u b=0                   ; 2 kohm, 160 MHz
+xcl1p rfp_lg lg1p cap_cmim w=15.8u l=15.8u                   ; 375 fF, a light load on rfin in HG
+xcl1n rfn_lg lg1n cap_cmim w=15.8u l=15.8u
+xrl1p lg1p vb_mlg vss rppd w=1u l=7.5u b=0                   ; 2 kohm, 210 MHz
 xrl1n lg1n vb_mlg vss rppd w=1u l=7.5u b=0
 xcl2p lg1p glp cap_cmim w=12.9u l=12.9u                      ; 250 fF
 xcl2n lg1n gln cap_cmim w=12.9u l=12.9u
-xrl2p glp vb_mlg vss rppd w=1u l=15.4u b=0                   ; 4 kohm, 150 MHz with the gate
-xrl2n gln vb_mlg vss rppd w=1u l=15.4u b=0
+xrl2p glp vb_mlg vss rppd w=1u l=11.5u b=0                  ; 3 kohm, 200 MHz with the gate
+xrl2n gln vb_mlg vss rppd w=1u l=11.5u b=0
 
 * GM PAIRS
 xmhp sp ghp vss vss sg13_lv_nmos w=20u l=0.13u ng=10         ; 1.1 mA at gm/ID 7, I/gm 0.142 V simulated
 xmhn sn ghn vss vss sg13_lv_nmos w=20u l=0.13u ng=10
-xmlp sp glp vss vss sg13_lv_nmos w=24u l=0.13u ng=12         ; 1.1 mA at gm/ID 7; 12 fingers, not 10, so the held-LO current clears 80% of budget at 1.08 V
-xmln sn gln vss vss sg13_lv_nmos w=24u l=0.13u ng=12
+xmlp sp glp vss vss sg13_lv_nmos w=38.5u l=0.18u ng=14        ; 1.3 mA at gm/ID 7; 14 fingers at 0.18 um so that its output conductance matches and the held-LO current clears 80% of budget at 1.08 V
+xmln sn gln vss vss sg13_lv_nmos w=38.5u l=0.18u ng=14
 
 * LO COUPLING
 xcop lop glop cap_cmim w=25.8u l=25.8u                       ; 1 pF
