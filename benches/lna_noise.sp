@@ -1,4 +1,9 @@
 Orobal LNA noise figure at 2.4 GHz, HG
+.include blocks/ctrl.spice
+.include blocks/bias.spice
+.include blocks/lna.spice
+.include blocks/balun.spice
+.include blocks/mixer.spice
 .include blocks/orobal.spice
 
 * SUPPLY AND STATIC PINS, HG

@@ -1,4 +1,9 @@
 Orobal input match S11 from 0.4 to 2.4 GHz in HG and LG
+.include blocks/ctrl.spice
+.include blocks/bias.spice
+.include blocks/lna.spice
+.include blocks/balun.spice
+.include blocks/mixer.spice
 .include blocks/orobal.spice
 
 .param hgmode=1

@@ -1,4 +1,9 @@
 Orobal LG start-up after a supply ramp
+.include blocks/ctrl.spice
+.include blocks/bias.spice
+.include blocks/lna.spice
+.include blocks/balun.spice
+.include blocks/mixer.spice
 .include blocks/orobal.spice
 
 .param start=0

@@ -38,6 +38,6 @@ xs3 ifn glop sn vss sg13_lv_nmos w=30u l=0.13u ng=10
 xs4 ifp glon sn vss sg13_lv_nmos w=30u l=0.13u ng=10
 
 * LOADS
-xloadp vdd ifp vss rsil w=2u l=111u b=0                      ; 390 ohm, 0.43 V drop, 0.57 V at wcs and 85 C
-xloadn vdd ifn vss rsil w=2u l=111u b=0
+xloadp vdd ifp vss rsil w=2u l=120u b=0                      ; 420 ohm, 0.46 V drop, 0.57 V at wcs and 85 C
+xloadn vdd ifn vss rsil w=2u l=120u b=0
 .ends mixer

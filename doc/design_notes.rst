@@ -1,8 +1,9 @@
 Design notes
 ============
 
-Each entry is a failure met while the first cut was brought up at the typical corner, with its
-cause and the fix now in the circuit or bench. Figures are from ngspice on the schematic.
+Each entry is a failure met while the circuit was brought up, with its cause and the fix now in
+the circuit or bench. Figures are from ngspice on the schematic unless an entry names an
+extracted layout, and each names the bench and corner that gave it.
 
 Bias
 ----
@@ -92,3 +93,127 @@ Benches
   made over the whole set of 30 seeds.
 * **Noise run with nothing saved.** After a ``save`` list for the operating point, ``.noise``
   stopped with "no data saved". The bench saves the noise vectors before each noise run.
+
+Margins before drawing
+----------------------
+
+The first cut met every row but left little for the drawn core: 16.48 dB of HG conversion gain
+at ss_hot_lowr against a budget of 17.5 dB, an LNA noise figure of 4.63 dB there against 4.5 dB,
+and 35.84 dB at the worst of 30 rejection seeds against 38 dB. We made the attempts below, each
+judged with ``signoff sim`` on the schematic. Gains to the HG pair gates come from a copy of the
+``balun`` bench that also prints the differential gate voltage (gate gain, 2.42 GHz, referred to
+half the EMF).
+
+* **Attempt 1, lighter coupling.** Both coupling sections at twice the resistance and half the
+  capacitance keep their corners and load the CG drain less (540 ohm in parallel with 4.3 and
+  6 kohm in place of 2.2 and 3 kohm). The smaller capacitors divide against the mixer gate and
+  the wire, so the gate gain fell from 14.49 to 13.90 dB at tt, and the noise figure improved
+  by 0.03 dB only. The first section alone gave 14.22 dB. Rejected.
+* **Attempt 2, larger LNA load units.** Every unit of the LNA's rppd array went from 6 um to
+  6.6 um (594 ohm), which uses the CG drain's headroom at ss_hot_highr (0.23 V across the CG
+  device against a saturation voltage of 0.20 V). The gate gain rose by 0.3 dB at tt and
+  ss_hot_lowr, and the noise figure at ss_hot_lowr fell from 4.68 to 4.61 dB. Kept.
+* **Attempt 3, more CS current.** Ten PMOS units on the CS line (6.1 mA) with RLCS as six
+  units brought the noise figure at ss_hot_lowr to 4.57 dB, but the CS output fell behind the
+  CG output at the cold corners (0.81 dB of imbalance at ss_cold) and the CS node capacitor
+  could not hold both the gain and the phase balance. Rejected.
+* **The mixer's part.** At ss_hot_lowr the mixer gives 1.4 dB less than at tt and the LNA 0.9 dB
+  less. The HG pair runs in triode at the LO crossing there (VDS 0.17 V against 0.25 V), but
+  raising vb_lo by 40 mV and by 90 mV gave 16.34 and 16.47 dB against 16.36 dB, so the loss is
+  the pair's gm at 85 C, not its headroom. The pair's I/gm stays at 0.14 V for the linearity
+  budget, and the rsil drop is already 0.57 V at ss_hot_highr, so the mixer has no gain to give
+  at fixed current.
+* **Result.** HG conversion gain is 16.67 dB at ss_hot_lowr and the noise figure 4.62 dB there
+  (``signoff run`` of the schematic before drawing). Both budgets are missed after three
+  attempts and stand in the README with these figures. No row of the specification fails.
+
+Supply rejection under mismatch
+-------------------------------
+
+Adding devices reorders the mismatch draws, so each comparison below uses 300 samples at tt
+(``signoff sim signoff/orobal.toml psrr --corner tt --samples 300``), with the worst of HG and
+LG in each sample.
+
+* **Mirror lines that carry supply ripple.** vb_mlg and vb_mhg carried 3% of the supply ripple
+  at 1 MHz and 4% at 20 MHz, which the tail-less pairs turn into a differential output through
+  their gm mismatch. Each pair line is now fed from its replica through 50 kohm into 1.9 pF, as
+  the CG and FB lines are. The worst of 30 LG seeds went from 33.5 to 37.7 dB.
+* **Balun ripple through the LG coupling.** bout carries about 0.18 V/V of ripple at 20 MHz,
+  and rfin and bout do not cancel at the LG pair. Both LG sections now have their corners near
+  200 MHz, the first by a smaller capacitor (375 fF) rather than a smaller resistor, because a
+  1.5 kohm first resistor loads rfin in HG and cost 0.08 dB of noise figure. Over 300 samples
+  the 1st percentile of LG rejection rose from 35.0 to 37.1 dB.
+* **Output conductance of the LG pair.** With the switch in triode at the held LO level, the
+  pair's drain follows the IF common mode at about 0.8 V/V, so a 5% width error between the two
+  halves gives -34 dB by itself (a sensitivity run at tt without mismatch). The pair went from
+  0.13 um to 0.18 um, in 14 fingers so that the LG supply current with the LO held still clears
+  80% of its budget at ss_cold (4.05 mA). At 12 fingers it fell to 3.27 mA and start-up never
+  counted as settled.
+* **Lower vb_lo, rejected.** Lowering vb_lo by 44 mV to bring the on switch toward saturation
+  made LG rejection worse (5 of 300 samples under 35 dB).
+* **Result.** Over 300 samples the worst LG sample is 35.0 dB (1st percentile 35.9 dB) and the
+  worst HG sample 38.0 dB. The LG budget of 38 dB at the worst of 30 seeds is missed after three
+  attempts, and the row's 35 dB holds over all 300 samples.
+
+Balun error under mismatch
+--------------------------
+
+* **Small vb_cs replica.** Over 30 seeds the CS current spread with a sigma of 4.6% through a
+  single 1.67 um replica at 1:93, against 2.7% on the CG branch. The replica is now two whole
+  CS fingers (12 um, 1:13) fed by nine PMOS units, and the CS current's sigma is 3.1% at
+  5.7 mA (``lna_noise`` operating point, 30 seeds). Most of the rest is the shared reference
+  chain. A 16 um2 reference diode and copy (l = 2 um) took it to 3.2% with eight units, but
+  lowered every mirror current at ss_cold until LG start-up failed, so they stay at 1 um.
+  The worst gain imbalance over the 30 seeds went from 0.52 to 0.36 dB.
+
+Layout
+------
+
+The LNA, the balun and the bias block are drawn by layout/core.py from the kit's PCells, which
+layout/pcells.py draws one at a time from the table in layout/devices.csv. Each block passes
+KLayout DRC with the kit's deck and netgen LVS under ``signoff run signoff/BLOCK.toml``.
+
+* **Unjoined fingers.** The MOS PCell draws separate gate fingers with no gate contact. The
+  script adds a GatPoly bar with one contact per finger, 0.13 um above Activ. The first version
+  let the outer contacts stand out of the bar and failed Cnt.d and Cnt.g, so the bar now runs
+  0.1 um past the outer fingers.
+* **Narrow strips.** The PCell's source and drain strips are 0.16 um of Metal1, which cannot
+  enclose a Via1. They are widened to 0.25 um under each via.
+* **Doubled shapes.** The pmos PCell writes its first finger's poly and Metal1 twice, so shapes
+  read back from a device are deduplicated.
+* **A silent PCell script.** ``klayout -zz -r`` exits 0 when the script raises SystemExit, so
+  pcells.py raises RuntimeError. It also refuses a finger under 0.3 um or off the 10 nm grid,
+  an even bend count with a wide spacing, several resistor segments and an ntap1 under 1 um,
+  because the PCells draw broken devices for those and KLayout goes on.
+* **Minimum via area.** Metal2 to Metal5 need 0.144 um2, so a single-cut pad is 0.39 um
+  square, and a six-column stack is split above Metal2 where its width broke M4.b.
+* **Latch-up taps.** LU.a and LU.b want every diffusion within 20 um of a tap. The bias rows
+  have an ntap between every pair of PMOS units and a ptap every two or three NMOS devices,
+  and the LNA's bleed switch got its own ptap.
+* **Short fingers.** Fingers under 2.2 um leave no room for two 0.7 um Metal2 bars, so those
+  devices are wired strip by strip.
+* **Bias wires that coupled the supply.** The first bias layout ran its Metal4 tracks at 1 um
+  pitch beside nets that follow vdd (pmir, vb_bal, the enable lines, vb_lo), and put 26 to 40 fF
+  on nmir, vb_cg and the CG replica. HG supply rejection at tt fell from 49.2 to 43.3 dB. The
+  tracks are now at 2 um pitch, quiet and noisy nets are split by a vss shield track in every
+  channel, and the largest coupling from a quiet to a noisy net is about 2 fF.
+* **A missing segment.** A Metal2 segment to the top of Rp was left out, and LVS named the port
+  and the open resistor end. The planted layout fault repeats this kind of slip on one RLCS
+  unit.
+
+Extraction
+----------
+
+* **CG and CS drains.** Extraction adds about 15 fF of effective capacitance at the CG drain, most
+  of it the CG PCell's own alternating source and drain strips, and 33 fF at the CS drain, whose
+  wire crosses the load array. At tt the HG conversion gain fell by 0.58 dB and the LNA phase
+  error rose from 0.13 to 2.84 degrees (``signoff sim`` of the whole front-end with and without
+  the drawn LNA). The CS node capacitor cannot take the loss back, because a smaller one moves
+  the phase error the wrong way (5.1 degrees at tt for 250 fF in a run with the extracted
+  capacitances added to the schematic).
+* **Conversion gain at ss_hot_lowr.** With the three blocks extracted, HG conversion gain at
+  ss_hot_lowr was 16.08 dB against 16 dB. The mixer loads went from 390 to 420 ohm, the value
+  of the architecture, which keeps the rsil drop at 0.57 V at ss_hot_highr. The figure rose to
+  16.38 dB there at 410 ohm and 16.63 dB at 430 ohm, while ss_hot_highr stayed at 17.85 dB, so
+  the pair's headroom there still holds. Larger HG coupling capacitors (1 pF with 1.5 kohm) and
+  a larger or smaller LO coupling capacitor were tried and gave nothing.

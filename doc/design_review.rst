@@ -1,9 +1,10 @@
 Design review findings
 ======================
 
-The plan was reviewed before any design work. Each finding below was shown with a concrete
-failing case, and each fix is now part of the architecture. The last column says which run or
-test covers the finding today, and which part it still waits for.
+The plan was reviewed before any design work, and the first-cut circuit again before its
+margins were closed and its core drawn. Each finding below was shown with a concrete failing
+case. The last column says which run or test covers the finding today, and which part it still
+waits for. DR1 to DR13 are findings on the plan, LR1 to LR5 on the first-cut circuit.
 
 .. list-table::
    :header-rows: 1
@@ -97,18 +98,61 @@ test covers the finding today, and which part it still waits for.
        with an rsil load, and crossing runs outside CI. The loads are 390 ohm, so the drop stays
        at 0.57 V, and vb_lo is an rsil load over a switch replica and an rppd foot, which keeps
        the pair drain clear at the LO crossing.
-     - Now: row conversion_gain_hg at ss_hot_highr. The crossing runs wait for the corner
-       work.
+     - Now: row conversion_gain_hg at ss_hot_highr, and the crossing runs of ``make
+       crossings`` recorded in doc/crossings.rst.
    * - DR12
      - medium
      - Power-down opened the iref path and removed vb_lo while the LO could still run.
      - The iref diode is never switched, mirror gates go to their off rail, and vb_lo is
        parked near mid-supply.
-     - The circuit has the fix. The power-down bench waits for a later part and is listed
-       as pending.
+     - Now: the ``powerdown`` bench at every corner, with the LO running (rows
+       powerdown_current, device_voltage_hg, device_voltage_lg, device_voltage_pd,
+       junction_forward), and the en turn-on in both modes with the LO held (rows turnon_hg,
+       turnon_lg).
    * - DR13
      - medium
      - The decoder has no timed path, so the flow reported infinite slack.
      - A virtual clock with input and output delays on every port, and a report with no timed
        path fails.
      - Waits for the logic flow, listed as pending.
+   * - LR1
+     - high
+     - Margins too thin for the drawn core: HG conversion gain 16.48 dB at ss_hot_lowr, LNA
+       noise figure 4.63 dB there, and 35.84 dB at the worst of 30 rejection seeds.
+     - Budgets of at least 17.5 dB, at most 4.5 dB and at least 38 dB on the schematic before
+       drawing. The LNA load units are 10% longer, the pair lines are filtered, the LG coupling
+       corners sit near 200 MHz and the LG pair is longer. The gain and noise budgets at
+       ss_hot_lowr and the LG rejection budget are still missed after three attempts each
+       (design notes, Margins before drawing).
+     - Rows conversion_gain_hg, nf_lna and psrr_mismatch at every corner on the drawn LNA,
+       balun and bias, and the schematic-against-extracted table in the design notes.
+   * - LR2
+     - medium
+     - The stability figure read 180 degrees wherever the loop gain stayed below 1, and the
+       balun loop crossed 1 with the source open (peak 11.3).
+     - ``stability`` prints each loop's peak loop gain, number of crossings and gain margin,
+       and runs the source at 50 ohm, open and shorted behind the DC block.
+     - Rows stability_lna_open, stability_balun_open, stability_lna_short and
+       stability_balun_short at every corner, and the ``stability`` log.
+   * - LR3
+     - medium
+     - The switch gates peak at 1.31 V at tt, and nothing checked device voltages.
+     - The ``powerdown`` bench reports the largest voltage across two terminals of every
+       device with the LO running, in HG, LG and power-down. The gates reach 1.41 V at ff_cold,
+       within the 1.65 V gate rating of the kit's process specification but above the 1.32 V
+       supply.
+     - Rows device_voltage_hg, device_voltage_lg and device_voltage_pd (1.65 V), and stretch
+       rows device_voltage_hg_supply and device_voltage_lg_supply (1.32 V), which miss at
+       ff_cold.
+   * - LR4
+     - low
+     - The IF common mode moves by 80 mV between HG and LG at tt.
+     - The datasheet gives it per mode.
+     - Waits for the datasheet.
+   * - LR5
+     - medium
+     - Over 30 seeds the LNA gain imbalance reached 0.52 dB, because the CS current spread by
+       4.6% (sigma) through one small vb_cs replica.
+     - The vb_cs replica is two whole CS fingers at 1:13 fed by nine PMOS units, and the CS
+       current's sigma is 3.1% against 2.4% for the CG branch.
+     - Rows balun_gain_mismatch and balun_phase_mismatch (30 seeds at tt).

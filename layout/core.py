@@ -362,7 +362,7 @@ def bias(library):
     # The resistors lie along x, one above the other, and each end jogs out on Metal2 by its own
     # step so the risers of the band never share a column.
     drops = []
-    base = channels[-1][0] + len({net for net, *_ in channels[-1][1]}) + 5.0
+    base = channels[-1][0] + 2.0 * len({net for net, *_ in channels[-1][1]}) + 7.0
     start = 12.0
     for index, (name, first, second) in enumerate(resistors):
         y = base + 3.0 * index
@@ -403,7 +403,7 @@ def bias(library):
             x0, y0, x1, y1 = max(device.boxes("Activ"), key=lambda box: (box[2] - box[0]) * (box[3] - box[1]))
             source_x, drain_x = x0 + 0.15, x1 - 0.15
             small = y1 - y0 < 2.2
-            bars = mos(top, device, drain_low=True, gate_reach=drain_x + 1.7, draw_bars=not small)
+            bars = mos(top, device, drain_low=True, gate_reach=drain_x + 2.2, draw_bars=not small)
             if small:
                 # no room for two bars, so one Via1 a strip
                 middle = (y0 + y1) / 2
@@ -421,53 +421,59 @@ def bias(library):
             gate_y = bars["gate_y"]
             drop(drops, source, source_x - 1.0, source_y, "Metal2")
             drop(drops, drain, drain_x + 1.0, drain_y, "Metal2")
-            drop(drops, gate, drain_x + 1.7, gate_y, "Metal1")
+            drop(drops, gate, drain_x + 2.2, gate_y, "Metal1")
             wells += device.boxes("NWell")
             height = max(height, gate_y + 0.3 - base)
-            x = drain_x + 2.4
+            x = drain_x + 2.9
         if wells:
             rect(top, "NWell", min(box[0] for box in wells) - 1.0, min(box[1] for box in wells),
                  max(box[2] for box in wells) + 1.0, max(box[3] for box in wells))
         channels.append((base + height + 1.5, drops))
         return x
 
-    base = channels[-1][0] + len({net for net, *_ in channels[-1][1]}) + 5.0
+    base = channels[-1][0] + 2.0 * len({net for net, *_ in channels[-1][1]}) + 7.0
     right_edge = max(right_edge, mos_row(nmos_row, base, "ptap", len(nmos_row)))
-    base = channels[-1][0] + len({net for net, *_ in channels[-1][1]}) + 5.0
+    base = channels[-1][0] + 2.0 * len({net for net, *_ in channels[-1][1]}) + 7.0
     right_edge = max(right_edge, mos_row(pmos_row, base, "ntap", 1))
 
     # TRUNKS
-    # A net seen in two bands, or a port, gets a vertical Metal5 trunk right of every band. The
-    # supply tracks lie below the others with a wider gap, and the vdd trunk sits outside vss,
-    # because vdd beside a bias line put up to 30 fF of supply ripple on it.
-    supplies = {"vdd": 0, "vss": 1}
-    seen = {}
+    # A net seen in two bands, or a port, gets a vertical Metal5 trunk right of every band. Nets
+    # that follow vdd in some mode (noisy) and the quiet bias nets lie on either side of a vss track
+    # and trunk, because a noisy track beside a bias line put up to 40 fF of supply ripple on it.
+    noisy = ["vdd", "pmir", "vb_bal", "pu", "mix_lo_top", "vb_lo", "mix_lo_foot", "hg_en", "hg_enb",
+             "lg_en", "lg_enb"]
+
+    def group(net):
+        return (noisy.index(net), net) if net in noisy else (len(noisy) + (net != "vss"), net)
+
+    seen = {"vss": {0}}
     for index, (_, drops) in enumerate(channels):
         for net, *_ in drops:
             seen.setdefault(net, set()).add(index)
     trunks, x = {}, right_edge + 3.0
-    for net in sorted(seen, key=lambda net: (-supplies.get(net, 2), net)):
+    for net in sorted(seen, key=group, reverse=True):
         if len(seen[net]) > 1 or net in ports:
-            width = 2.0 if net in supplies else 0.62
-            x += 2.0 if net in supplies else 0.0
+            width = 2.0 if net in ("vdd", "vss") else 0.62
+            x += 1.5 if net == "vss" else 0.0
             trunks[net] = (snap(x + width / 2), width)
-            x += width + 1.0
+            x += width + (3.0 if net == "vss" else 1.5)
     missing = set(ports) - set(trunks)
     if missing:
         raise RuntimeError(f"bias: ports with no device {sorted(missing)}")
 
     # CHANNELS
-    # One Metal4 track a net, risers on Metal3 (TopMetal1 and Metal5 from the capacitor plates).
+    # One Metal4 track a net at a 2 um pitch, risers on Metal3 (TopMetal1 and Metal5 from the
+    # capacitor plates). Every channel has a vss track, if only as a shield.
     spans = {}
     for base, drops in channels:
-        nets = sorted({net for net, *_ in drops}, key=lambda net: (supplies.get(net, 2), net))
+        nets = sorted({net for net, *_ in drops} | {"vss"}, key=group)
         columns = sorted(x for _, x, _, _ in drops)
         for left, right in zip(columns, columns[1:]):
             if right - left < 0.6:
                 raise RuntimeError(f"bias: risers at x = {left} and {right} are closer than 0.6 um")
         for track, net in enumerate(nets):
-            track_y = base + track + (0.0 if net in supplies else 2.0)
-            xs = [x for name, x, _, _ in drops if name == net]
+            track_y = base + 2.0 * track
+            xs = [x for name, x, _, _ in drops if name == net] or columns[:1]
             for name, x, y, layer in drops:
                 if name != net:
                     continue
@@ -510,6 +516,7 @@ def lna(library):
                              (7, 8, low_y), (14, 15, low_y), (15, 16, high_y), (16, 17, low_y), (17, 18, high_y)):
         join(first, second, y)
     join(8, 13, high_y)
+    # Each dummy has both ends and its body on vss, so LVS drops it as a shorted device
     for index, side in ((0, -0.8), (18, pitch * 18 + 3.8)):
         wire(top, "Metal1", [(column[index], high_y), (side, high_y), (side, low_y), (column[index], low_y)], 0.3)
 
@@ -517,7 +524,7 @@ def lna(library):
     # CG, FB and CS sit in one row right over their loads, so the two drain wires stay short.
     cg = place(library, top, "lna_xcg", (24, 11))
     fb = place(library, top, "lna_xfb", (15, 14))
-    tap_fb = place(library, top, "lna_tap_fb", (13, 13.5))
+    place(library, top, "lna_tap_fb", (13, 13.5))
     tap_sw = place(library, top, "lna_tap_sw", (37.7, 13.3))
     rp = place(library, top, "lna_xrp", (34, 11))
     rpsw = place(library, top, "lna_xrpsw", (39, 11))
@@ -528,14 +535,14 @@ def lna(library):
     # vss or vdd for the gate and CS drain decaps, the CS gate for xccs, the FB gates for the
     # feedback couplers, and the outputs for the first coupling capacitors, where the mixer's
     # gate capacitance dwarfs it.
-    ccs = place(library, top, "lna_xccs", (34, 24))
-    cgc = place(library, top, "lna_xcgc", (0, 24))
-    cgt = place(library, top, "lna_xcgt", (19.5, -21))
-    ccsd = place(library, top, "lna_xccsd", (46, -24))
-    c1p = place(library, top, "lna_xc1", (-30, -12))
-    c1n = place(library, top, "lna_xc1", (101, -12))
-    cfb = place(library, top, "lna_xcfb", (-30, 16))
-    cfbd = place(library, top, "lna_xcfb", (114.6, 16))
+    place(library, top, "lna_xccs", (34, 24))
+    place(library, top, "lna_xcgc", (0, 24))
+    place(library, top, "lna_xcgt", (19.5, -21))
+    place(library, top, "lna_xccsd", (46, -24))
+    place(library, top, "lna_xc1", (-30, -12))
+    place(library, top, "lna_xc1", (101, -12))
+    place(library, top, "lna_xcfb", (-30, 16))
+    place(library, top, "lna_xcfb", (114.6, 16))
     rfb = place(library, top, "lna_xrfb", (-19, 16))
     rfbd = place(library, top, "lna_xrfb", (112, 16))
     rcs = place(library, top, "lna_xrcs", (-25, 86), rotation=-90)
@@ -647,7 +654,8 @@ def lna(library):
     # VB_CS
     end_x, end_y = centre(bias_end)
     via_stack(top, end_x, end_y, "Metal1", "Metal2", bottom_pad=False)
-    pin(top, "Metal2", (end_x - 0.195, end_y - 0.195, end_x + 0.195, end_y + 0.195), "vb_cs")
+    wire(top, "Metal2", [(end_x, end_y), (end_x - 14, end_y)], 0.39)
+    pin(top, "Metal2", (end_x - 14, end_y - 0.195, end_x - 12, end_y + 0.195), "vb_cs")
 
     # VDD: LOAD RAIL AND SUPPLY COUPLER
     for index in (5, 6, 9, 10, 11, 12, 13):

@@ -28,7 +28,7 @@ def limit(row):
     return " and ".join(parts) + unit + (" (stretch)" if row.get("stretch") else "")
 
 
-def table(config, values):
+def read(values):
     measured = {}
     netlists = {}
     with open(values, newline="") as stream:
@@ -36,6 +36,36 @@ def table(config, values):
             corner = entry["where"].split()[0].rstrip(",")
             measured.setdefault(entry["row"], {}).setdefault(corner, []).append(float(entry["value"]))
             netlists.setdefault(entry["row"], set()).add(entry["netlist"])
+    return measured, netlists
+
+
+def worst_row(found, sense):
+    """Worst over samples at each corner, then (corner, value) of the worst corner."""
+    worst_each = {corner: corners.worst(dict(enumerate(numbers)), sense)[1]
+                  for corner, numbers in found.items()}
+    return worst_each, corners.worst(worst_each, sense)
+
+
+def comparison(config, schematic, extracted):
+    """Worst figure of each row on the schematic and on the extracted layout, and the loss."""
+    before, _ = read(schematic)
+    after, _ = read(extracted)
+    lines = ["| Row | Limit | Schematic | Extracted | Loss |", "|---|---|---|---|---|"]
+    for row in rows(config):
+        name = row["name"]
+        if name not in before or name not in after:
+            continue
+        sense = "min" if "min" in row else "max"
+        _, (where_before, value_before) = worst_row(before[name], sense)
+        _, (where_after, value_after) = worst_row(after[name], sense)
+        loss = value_before - value_after if sense == "min" else value_after - value_before
+        lines.append(f"| {name} | {limit(row)} | {value_before:.4g} ({where_before}) | "
+                     f"{value_after:.4g} ({where_after}) | {loss:+.3g} |")
+    return "\n".join(lines)
+
+
+def table(config, values, source=None):
+    measured, netlists = read(values)
     lines = ["| Row | Limit | " + " | ".join(CORNERS) + " | Worst | From |",
              "|---" * (len(CORNERS) + 4) + "|"]
     for row in rows(config):
@@ -46,13 +76,12 @@ def table(config, values):
             lines.append(f"| {name} | {limit(row)} | " + " | ".join("" for _ in CORNERS)
                          + " | not built | pending |")
             continue
-        worst_each = {corner: corners.worst(dict(enumerate(numbers)), sense)[1]
-                      for corner, numbers in found.items()}
+        worst_each, (where, worst) = worst_row(found, sense)
         cells = [f"{worst_each[corner]:.4g}" if corner in worst_each else "" for corner in CORNERS]
-        where, worst = corners.worst(worst_each, sense)
         samples = max(len(numbers) for numbers in found.values())
-        source = "/".join(sorted(netlists[name])) + (f", worst of {samples} seeds" if samples > 1 else "")
-        lines.append(f"| {name} | {limit(row)} | " + " | ".join(cells) + f" | {worst:.4g} ({where}) | {source} |")
+        netlist = source or "/".join(sorted(netlists[name]))
+        origin = netlist + (f", worst of {samples} seeds" if samples > 1 else "")
+        lines.append(f"| {name} | {limit(row)} | " + " | ".join(cells) + f" | {worst:.4g} ({where}) | {origin} |")
     return "\n".join(lines)
 
 
@@ -60,5 +89,11 @@ if __name__ == "__main__":
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("values", type=pathlib.Path)
     parser.add_argument("--config", type=pathlib.Path, default=pathlib.Path("signoff/orobal.toml"))
+    parser.add_argument("--source", help="netlist named in the last column, in place of the run's own label")
+    parser.add_argument("--schematic", type=pathlib.Path,
+                        help="values.csv of a schematic run: print the loss of each row against it")
     options = parser.parse_args()
-    print(table(options.config, options.values))
+    if options.schematic:
+        print(comparison(options.config, options.schematic, options.values))
+    else:
+        print(table(options.config, options.values, options.source))

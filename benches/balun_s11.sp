@@ -1,45 +1,0 @@
-Orobal input match S11 from 0.4 to 2.4 GHz in LG, drawn balun in the front-end
-.include blocks/ctrl.spice
-.include blocks/bias.spice
-.include blocks/lna.spice
-.include blocks/mixer.spice
-.include blocks/orobal.spice
-
-* SUPPLY AND STATIC PINS, LG
-vdd vdd 0 {vdd}
-iref vdd iref 50u
-rhg hg 0 1k
-ren en vdd 1k
-
-* RF SOURCE AND PAD
-* The port is the board side of the bondwire, behind the DC block, driven by a 1 V EMF in 50 ohm.
-vrf rf_src 0 dc 0 ac 1
-rrf rf_src port 50
-cblock port rf_board 1n
-lpad rf_board rf_pad 1.5n
-rpad rf_pad rfin 1.13
-cpad rfin 0 300f
-
-* LO HELD
-vlop lop_src 0 dc 1.0
-rlop lop_src lop 50
-vlon lon_src 0 dc 0
-rlon lon_src lon 50
-
-* IF LOAD
-rif ifp ifn 10k
-cifp ifp 0 1p
-cifn ifn 0 1p
-
-xdut rfin lop lon ifp ifn hg en iref vdd 0 orobal
-
-.control
-set num_threads=1
-save v(port)
-ac lin 101 0.4g 2.4g
-* Gamma = 2 V / E - 1 with E = 1 V
-let gamma_db = db(2*v(port) - 1)
-let worst = vecmax(gamma_db)
-echo "s11_lg_db = $&worst"
-.endc
-.end
