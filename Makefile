@@ -76,5 +76,5 @@ crossings:
 	benches=$$($(PYTHON) -m crossings.table $(CROSSINGS) --benches) && \
 	corners=$$($(PYTHON) -m crossings.table $(CROSSINGS) --corners) && \
 	{ signoff sim $(CROSSINGS) $$benches --corner $$corners --samples 0 -j 2 --out $(CROSSINGS_OUT) || true; }
-	$(PYTHON) -m crossings.table $(CROSSINGS) $(CROSSINGS_OUT)/spec/values.csv > $(CROSSINGS_OUT)/crossings.rst
+	$(PYTHON) -m crossings.table $(CROSSINGS) $(CROSSINGS_OUT)/spec/values.csv --date $$(date +%F) > $(CROSSINGS_OUT)/crossings.rst
 	cp $(CROSSINGS_OUT)/crossings.rst $(CROSSINGS_RST)

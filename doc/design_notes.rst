@@ -123,9 +123,10 @@ half the EMF).
   the pair's gm at 85 C, not its headroom. The pair's I/gm stays at 0.14 V for the linearity
   budget, and the rsil drop is already 0.57 V at ss_hot_highr, so the mixer has no gain to give
   at fixed current.
-* **Result.** HG conversion gain is 16.67 dB at ss_hot_lowr and the noise figure 4.62 dB there
-  (``signoff run`` of the schematic before drawing). Both budgets are missed after three
-  attempts and stand in the README with these figures. No row of the specification fails.
+* **Result.** After the mixer loads went to 420 ohm (see Extraction below), HG conversion gain
+  on the schematic is 17.14 dB at ss_hot_lowr and the noise figure 4.61 dB there (``signoff
+  run --only spec`` on the schematic, 2026-12-21). Both budgets are missed after three attempts
+  and stand in the README with these figures. No row of the specification fails.
 
 Supply rejection under mismatch
 -------------------------------
@@ -151,9 +152,17 @@ LG in each sample.
   counted as settled.
 * **Lower vb_lo, rejected.** Lowering vb_lo by 44 mV to bring the on switch toward saturation
   made LG rejection worse (5 of 300 samples under 35 dB).
-* **Result.** Over 300 samples the worst LG sample is 35.0 dB (1st percentile 35.9 dB) and the
-  worst HG sample 38.0 dB. The LG budget of 38 dB at the worst of 30 seeds is missed after three
-  attempts, and the row's 35 dB holds over all 300 samples.
+* **Result on the schematic.** With 390 ohm mixer loads, the worst LG sample over 300 is
+  35.0 dB (1st percentile 35.9 dB) and the worst HG sample 38.0 dB.
+* **Result on the extracted core.** The 420 ohm loads (see Extraction) raise the mixer's gain to
+  the ripple with its gain to the signal, and the extracted blocks draw their mismatch in
+  another order. Over 300 samples at tt (``signoff sim signoff/orobal.toml psrr --corner tt
+  --samples 300``, 2026-12-21) the worst LG sample is 33.0 dB, 6 of 300 are under 35 dB and 42
+  under 38 dB, and the worst HG sample is 35.6 dB. The row's own 30 seeds give 36.4 dB. The LG
+  budget of 38 dB is missed after three attempts, and the row holds on its 30 seeds with a tail
+  of about 2% per seed under 35 dB, so a change that reorders the devices can make it fail.
+  A 5% width error between the halves of the LG pair alone gives -34 dB at tt, which points at
+  the pair's current match as the next thing to improve.
 
 Balun error under mismatch
 --------------------------
@@ -217,3 +226,193 @@ Extraction
   16.38 dB there at 410 ohm and 16.63 dB at 430 ohm, while ss_hot_highr stayed at 17.85 dB, so
   the pair's headroom there still holds. Larger HG coupling capacitors (1 pF with 1.5 kohm) and
   a larger or smaller LO coupling capacitor were tried and gave nothing.
+
+Schematic against extracted
+---------------------------
+
+The table gives the worst figure of every row over the corners (and over the 30 seeds for the
+mismatch rows) with the LNA, balun and bias block as schematics and as extracted layouts. Both
+come from ``signoff run --only spec`` on 2026-12-21, the extracted one on signoff/orobal.toml and
+the schematic one on a copy of it without the three layout keys, with the mixer and the decoder
+as schematics in both. Loss is positive where the extracted figure is worse. The mismatch rows
+also move because the extracted netlists draw their mismatch in another device order.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Schematic
+     - Extracted
+     - Loss
+   * - function_tt
+     - ≥ 16 dB
+     - 19.39 (tt)
+     - 18.78 (tt)
+     - +0.615
+   * - conversion_gain_hg
+     - ≥ 16 dB
+     - 17.14 (ss_hot_lowr)
+     - 16.51 (ss_hot_lowr)
+     - +0.629
+   * - power_hg
+     - ≤ 19 mW
+     - 11.7 (tt)
+     - 11.7 (tt)
+     - -0.0007
+   * - s11_hg
+     - ≤ -8 dB
+     - -12.4 (ss_hot_highr)
+     - -12.17 (ss_hot_highr)
+     - +0.228
+   * - s11_lg
+     - ≤ -8 dB
+     - -15.11 (ff_cold)
+     - -14.61 (ff_cold)
+     - +0.506
+   * - s11_hg_stretch
+     - ≤ -12 dB (stretch)
+     - -14.6 (tt)
+     - -13.24 (tt)
+     - +1.36
+   * - nf_lna
+     - ≤ 5 dB
+     - 4.609 (ss_hot_lowr)
+     - 4.724 (ss_hot_lowr)
+     - +0.115
+   * - balun_gain
+     - ≤ 1 dB
+     - 0.6305 (ss_hot_highr)
+     - 0.7696 (ss_hot_highr)
+     - +0.139
+   * - balun_phase
+     - ≤ 6 deg
+     - 2.863 (ss_hot_highr)
+     - 3.998 (ff_cold)
+     - +1.14
+   * - psrr
+     - ≥ 35 dB
+     - 41.71 (ss_hot_highr)
+     - 42.22 (ss_hot_highr)
+     - -0.508
+   * - psrr_mismatch
+     - ≥ 35 dB
+     - 37.72 (tt)
+     - 36.44 (tt)
+     - +1.28
+   * - stability_lna
+     - ≥ 45 deg
+     - 180 (tt)
+     - 180 (tt)
+     - +0
+   * - stability_balun
+     - ≥ 45 deg
+     - 180 (tt)
+     - 180 (tt)
+     - +0
+   * - startup_balun
+     - ≤ 2000 ns
+     - 1690 (ss_cold)
+     - 1604 (ss_cold)
+     - -86.6
+   * - conversion_gain_lg
+     - ≥ 0 dB (stretch)
+     - 5.035 (ss_hot_lowr)
+     - 4.971 (ss_hot_lowr)
+     - +0.0643
+   * - stability_lna_open
+     - ≥ 45 deg
+     - 180 (tt)
+     - 180 (tt)
+     - +0
+   * - stability_balun_open
+     - ≥ 45 deg
+     - 84.71 (ff_cold)
+     - 85.03 (ff_cold)
+     - -0.323
+   * - stability_lna_short
+     - ≥ 45 deg
+     - 180 (tt)
+     - 180 (tt)
+     - +0
+   * - stability_balun_short
+     - ≥ 45 deg
+     - 80.22 (ff_cold)
+     - 80.6 (ff_cold)
+     - -0.383
+   * - balun_gain_mismatch
+     - ≤ 1 dB
+     - 0.3607 (tt)
+     - 0.2255 (tt)
+     - -0.135
+   * - balun_phase_mismatch
+     - ≤ 6 deg
+     - 0.5193 (tt)
+     - 3.314 (tt)
+     - +2.79
+   * - powerdown_current
+     - ≤ 75 uA
+     - 57.21 (ss_hot_lowr)
+     - 57.2 (ss_hot_lowr)
+     - -0.0052
+   * - device_voltage_hg
+     - ≤ 1.65 V
+     - 1.412 (ff_cold)
+     - 1.412 (ff_cold)
+     - +0.00029
+   * - device_voltage_lg
+     - ≤ 1.65 V
+     - 1.398 (ff_cold)
+     - 1.399 (ff_cold)
+     - +0.00012
+   * - device_voltage_pd
+     - ≤ 1.65 V
+     - 1.32 (ff_cold)
+     - 1.32 (ff_cold)
+     - +0.0001
+   * - device_voltage_hg_supply
+     - ≤ 1.32 V (stretch)
+     - 1.412 (ff_cold)
+     - 1.412 (ff_cold)
+     - +0.00029
+   * - device_voltage_lg_supply
+     - ≤ 1.32 V (stretch)
+     - 1.398 (ff_cold)
+     - 1.399 (ff_cold)
+     - +0.00012
+   * - junction_forward
+     - ≤ 100 mV
+     - 0.745 (ss_cold)
+     - 0.3674 (ss_cold)
+     - -0.378
+   * - turnon_hg
+     - ≤ 3000 ns
+     - 2502 (ss_cold)
+     - 2541 (ss_cold)
+     - +38.8
+   * - turnon_lg
+     - ≤ 1500 ns
+     - 727.7 (ss_cold)
+     - 751.8 (ss_cold)
+     - +24.1
+
+The main costs are the HG gain (0.63 dB at ss_hot_lowr), the HG match at tt (1.4 dB, the
+stretch row), and the LNA phase error, all from the capacitance at the CG and CS drains
+described above. Every row of the specification is still met on the extracted core.
+
+Crossings
+---------
+
+``make crossings`` ran every bench once at ff, 1.08 V, 85 C with typical passives, at ss,
+1.32 V, -40 C with bcs passives, and at ff, 1.08 V, 85 C with wcs passives, with the three drawn
+blocks extracted (doc/crossings.rst, 2026-12-21).
+
+* **CG headroom at ff, 1.08 V, 85 C and wcs.** The LNA outputs fall out of balance (2.56 dB and
+  7.1 degrees) and HG rejection drops to 33.6 dB. The CG current rises to 0.95 mA there, because
+  the FB device carries 0.30 mA at ff against 0.22 mA at ss, and with wcs RLCG the CG drain sits
+  0.15 V above its source against a saturation voltage of 0.22 V. The first cut missed the same
+  case with 6 um load units (1.37 dB, 4.4 degrees, 38.2 dB), and the longer units of attempt 2
+  made it worse. The case stands in signoff/pending. A mend needs the CG current to fall with
+  the load resistance, or an FB line that tracks the CG line at ff.
+* **Gate voltage at ss, 1.32 V, -40 C.** The switch gates reach 1.47 V, within the 1.65 V
+  rating.
