@@ -16,7 +16,7 @@ xcgc vb_cg vss cap_cmim w=30u l=30u                          ; 1.35 pF gate grou
 * and both drains so that the two outputs ripple alike. vb_cg is fed through 50 kohm, so the
 * capacitive divider holds from 2 MHz up.
 xcgt vb_cg vdd cap_cmim w=7.5u l=7.5u                        ; 84 fF against 2.1 pF, tuned over the corners (script 97 fF)
-xrlcg vdd cgd vss rppd w=3u l=6.6u b=0                         ; RLCG, one 540 ohm load unit, CG drain at 0.69 V
+xrlcg vdd cgd vss rppd w=3u l=6.6u b=0                       ; RLCG, one 594 ohm load unit, CG drain at 0.64 V
 
 * LOCAL FEEDBACK
 xfb fb fbg vss vss sg13_lv_nmos w=6.84u l=0.18u ng=6          ; 0.25 mA at gm/ID 7, six fingers of the vb_fb replica
@@ -43,7 +43,7 @@ xrpsw rpb hg_en vss vss sg13_lv_nmos w=20u l=0.13u ng=4      ; 32 ohm on, opens 
 xccs in csg cap_cmim w=52u l=52u                             ; 4 pF, 0.9 of the signal past the Miller load
 xrcs vb_cs csg vss rppd w=0.5u l=190u b=0                    ; 100 kohm, the gate follows the input above 0.4 MHz, not vb_cs
 xcs csd csg vss vss sg13_lv_nmos w=156u l=0.13u ng=26        ; 5.9 mA at gm/ID 8
-xrlcs1 vdd csd vss rppd w=3u l=6.6u b=0                        ; RLCS 102 ohm, 16/3 units tuned at 2.4 GHz (script 4.5)
+xrlcs1 vdd csd vss rppd w=3u l=6.6u b=0                      ; RLCS 111 ohm, 16/3 units tuned at 2.4 GHz (script 4.5)
 xrlcs2 vdd csd vss rppd w=3u l=6.6u b=0
 xrlcs3 vdd csd vss rppd w=3u l=6.6u b=0
 xrlcs4 vdd csd vss rppd w=3u l=6.6u b=0
@@ -54,7 +54,7 @@ xrlcs8 csb csd vss rppd w=3u l=6.6u b=0
 xccsd csd vss cap_cmim w=14u l=14u                           ; 294 fF, CS lag matches the CG lag at 2.4 GHz
 
 * OUTPUT COUPLING, FIRST SECTION
-xc1p cgd outp cap_cmim w=22u l=22u                           ; 0.73 pF, 100 MHz with four load units
+xc1p cgd outp cap_cmim w=22u l=22u                           ; 0.73 pF, 90 MHz with four load units
 xr1p1 outp op1 vss rppd w=3u l=6.6u b=0
 xr1p2 op1 op2 vss rppd w=3u l=6.6u b=0
 xr1p3 op2 op3 vss rppd w=3u l=6.6u b=0

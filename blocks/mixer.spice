@@ -8,7 +8,7 @@ xrhp ghp vb_mhg vss rppd w=1u l=11.3u b=0                    ; 3 kohm
 xrhn ghn vb_mhg vss rppd w=1u l=11.3u b=0
 
 * LG INPUT COUPLING
-* Two sections near 150 MHz, because the balun output carries about 0.5 V/V of supply ripple
+* Two sections near 200 MHz, because the balun output carries about 0.2 V/V of supply ripple
 * at 20 MHz that one section would pass to the LG pair.
 xcl1p rfp_lg lg1p cap_cmim w=15.8u l=15.8u                   ; 375 fF, a light load on rfin in HG
 xcl1n rfn_lg lg1n cap_cmim w=15.8u l=15.8u
@@ -22,7 +22,7 @@ xrl2n gln vb_mlg vss rppd w=1u l=11.5u b=0
 * GM PAIRS
 xmhp sp ghp vss vss sg13_lv_nmos w=20u l=0.13u ng=10         ; 1.1 mA at gm/ID 7, I/gm 0.142 V simulated
 xmhn sn ghn vss vss sg13_lv_nmos w=20u l=0.13u ng=10
-xmlp sp glp vss vss sg13_lv_nmos w=38.5u l=0.18u ng=14        ; 1.3 mA at gm/ID 7; 14 fingers at 0.18 um so that its output conductance matches and the held-LO current clears 80% of budget at 1.08 V
+xmlp sp glp vss vss sg13_lv_nmos w=38.5u l=0.18u ng=14        ; 1.4 mA at gm/ID 7; 14 fingers at 0.18 um so that its output conductance matches and the held-LO current clears 80% of budget at 1.08 V
 xmln sn gln vss vss sg13_lv_nmos w=38.5u l=0.18u ng=14
 
 * LO COUPLING

@@ -28,13 +28,14 @@ one 1.2 V supply (1.08 to 1.32 V), from -40 to 85 C.
 
 Every transistor row of the specification is met at every corner with the LNA, the inverter
 balun and the bias block drawn and extracted. The mixer and the mode decoder are simulated as
-schematics with estimated wire loads. The model and logic rows are not built yet and stand in
+schematics, and the top level keeps its estimated wire loads on the routes between blocks. The model and logic rows are not built yet and stand in
 signoff/pending, so the sign-off verdict of the models configuration is SIGNOFF OPEN. The three
 drawn blocks each pass their own configuration (SIGNOFF PASS).
 
-The table below holds the worst figure of each row at each corner from `signoff run
-signoff/orobal.toml --only spec` on 2026-12-21, made into Markdown by `python3 -m meas.table
-VALUES --source extracted`. In every run the LNA, balun and bias are their extracted layouts
+The table below holds the worst figure of each row at each corner from the `signoff run
+signoff/orobal.toml` of `.ci/run` on a clean clone of commit 54b5598 on 2026-12-21, made into
+Markdown by `python3 -m meas.table VALUES --source extracted`. That CI run took 7 min 26 s on 8
+cores (the spec check of the models configuration 363 s, the three drawn blocks about 25 s each). In every run the LNA, balun and bias are their extracted layouts
 (each run folder's cells.spice holds them, and the log names only ctrl and the mixer as simulated
 from SPICE), although signoff's values.csv labels the rows "schematic". The mismatch rows are the
 worst of 30 fixed seeds at tt. The project's own rows follow the locked ones.
@@ -95,8 +96,10 @@ failing, each after three recorded attempts (doc/design_notes.rst):
   gate rating of the kit's process specification but above the 1.32 V supply (stretch rows
   device_voltage_hg_supply and device_voltage_lg_supply).
 
-The crossing runs (`make crossings`, outside CI) are recorded in doc/crossings.rst. The
-`startup` log notes that the operating point of its ramped run, taken at VDD = 0, converged only
+The crossing runs (`make crossings`, outside CI, extracted core) are recorded in
+doc/crossings.rst. At ff, 1.08 V, 85 C with wcs passives the CG device leaves saturation, and
+balun_gain (2.56 dB), balun_phase (7.1 degrees) and psrr (33.6 dB) miss there. That case is not
+mended and stands in signoff/pending. The `startup` log notes that the operating point of its ramped run, taken at VDD = 0, converged only
 through ngspice's transient fallback. That point is the powered-down start of the ramp, and the
 full-supply run it is judged against has a converged operating point at every corner.
 
