@@ -8,7 +8,7 @@ import re
 import numpy as np
 
 from meas import raw, spectrum
-from meas.settle import CURRENT_FLOOR, CURRENT_TOLERANCE
+from meas.settle import CURRENT_FLOOR, CURRENT_TOLERANCE, settled_from
 
 LO_FREQUENCY = 2.4e9
 SKIP = 3e-9
@@ -306,12 +306,8 @@ def turn_on_time(time, current, enable, reference_time, reference_current, vdd, 
     edge = float(np.interp(threshold, enable[rising - 1:rising + 1], time[rising - 1:rising + 1]))
     target = np.interp(time, reference_time, reference_current)
     good = (np.abs(current - target) <= CURRENT_TOLERANCE * np.abs(target)) & (current >= floor)
-    if not good[-1]:
-        return float(time[-1])
-    bad = np.flatnonzero(~good & (time >= edge))
-    if bad.size == 0:
-        return 0.0
-    return float(time[bad[-1] + 1] - edge)
+    settled = settled_from(time, good, edge)
+    return float(time[-1]) if settled is None else settled - edge
 
 
 # MEASUREMENT

@@ -8,6 +8,14 @@ CURRENT_FLOOR = 0.8
 OUTPUT_WINDOW = (0.35, 0.65)
 
 
+def settled_from(time, good, start):
+    """First time at or after start from which good holds to the end, or None if it fails at the end."""
+    if not good[-1]:
+        return None
+    bad = np.flatnonzero(~good & (time >= start))
+    return float(start) if bad.size == 0 else float(time[bad[-1] + 1])
+
+
 def settle_time(time, current, output, reference_time, reference_current, reference_output,
                 vdd, budget):
     """First time after which the ramped run stays settled to its end, or the run length.
@@ -33,9 +41,5 @@ def settle_time(time, current, output, reference_time, reference_current, refere
             & (current >= CURRENT_FLOOR * budget)
             & (output >= OUTPUT_WINDOW[0] * vdd)
             & (output <= OUTPUT_WINDOW[1] * vdd))
-    if not good[-1]:
-        return float(time[-1])
-    bad = np.flatnonzero(~good)
-    if bad.size == 0:
-        return float(time[0])
-    return float(time[bad[-1] + 1])
+    settled = settled_from(time, good, time[0])
+    return float(time[-1]) if settled is None else settled

@@ -8,14 +8,21 @@ import tomllib
 from meas import corners
 
 CORNERS = ["tt", "ss_cold", "ss_hot_lowr", "ss_hot_highr", "ff_cold"]
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+
+def chain(config):
+    """The configuration and every file it includes, included files first."""
+    text = tomllib.loads(config.read_text())
+    found = []
+    included = text.get("include", [])
+    for path in [included] if isinstance(included, str) else included:
+        found += chain(ROOT / path)
+    return found + [text]
 
 
 def rows(config):
-    text = tomllib.loads(config.read_text())
-    found = []
-    if "include" in text:
-        found += rows(config.parent.parent / text["include"])
-    return found + text.get("spec", [])
+    return [row for text in chain(config) for row in text.get("spec", [])]
 
 
 def limit(row):
