@@ -13,9 +13,10 @@ rhg hg vdd 1k
 ren en vdd 1k
 
 * RF SOURCE AND PAD
-* The source resistor is held at 290 K, so the figure follows the standard definition.
+* The source resistor is silent and its 290 K noise is added below, because ngspice puts a
+* resistor given temp=16.85 at 317 K whatever the circuit temperature.
 vrf rf_src 0 dc 0 ac 1
-rrf rf_src port 50 temp=16.85
+rrf rf_src port 50 noisy=0
 cblock port rf_board 1n
 lpad rf_board rf_pad 1.5n
 rpad rf_pad rfin 1.13
@@ -79,7 +80,7 @@ end
 * NOISE FIGURE
 noise v(xdut.lna_outp, xdut.lna_outn) vrf lin 1 2.4g 2.4g
 let source_noise = 4*1.380649e-23*290*50
-let noise_factor = inoise_spectrum*inoise_spectrum/source_noise
+let noise_factor = 1 + inoise_spectrum*inoise_spectrum/source_noise
 let nf_db = 10*log10(noise_factor)
 
 * A kit resistor that lost its thermal noise would make the figure optimistic, so it is dropped.

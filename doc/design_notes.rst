@@ -93,6 +93,109 @@ Benches
   made over the whole set of 30 seeds.
 * **Noise run with nothing saved.** After a ``save`` list for the operating point, ``.noise``
   stopped with "no data saved". The bench saves the noise vectors before each noise run.
+* **Source resistor at 317 K.** The ``lna_noise`` bench held its 50 ohm source at 290 K with
+  the instance parameter ``temp=16.85``. ngspice 45 puts such a resistor at 317 K whatever the
+  circuit temperature (a lone 50 ohm resistor in .noise gives a noise factor of 1.093 at -40,
+  27 and 85 C, and 1.000 with ``dtemp`` set to the difference). Every noise figure read before
+  the fix was high by 0.093 in noise factor, about 0.14 dB at 4.5 dB. The source resistor is
+  now silent (``noisy=0``) and the bench adds the 290 K source noise to the input-referred
+  density. The figures quoted under Margins before drawing below, and the crossing table, were
+  taken before the fix; corrected, the noise figure at ss_hot_lowr is 4.47 dB on the schematic
+  (quoted 4.61) and 4.59 dB extracted (quoted 4.72, now 4.586 in ``signoff sim`` at
+  ss_hot_lowr on 2026-12-21).
+
+Model
+-----
+
+The Verilog-A model (model/orobal.va, compiled by OpenVAF) describes one gain mode: a noiseless
+input admittance, a white noise voltage at rfin, a transconductance that compresses as
+``i_knee tanh(gm v / i_knee)``, a multiplier by ``tanh(lo_gain (v(lop) - v(lon)) / v_lo)``, and
+an IF output of ``rout`` and ``cout`` about the common mode ``vcm``. model/bench.py fits one card
+a mode at each corner from three runs of the transistors with the LO held at the switch gates.
+
+* **small.sp** reads the input admittance and the rfin transfer at 2.42 GHz, the LO pin
+  capacitance and the pin-to-gate coupling at 2.4 GHz, and the IF short-circuit current at eight
+  gate splits from 0 to 0.966 V. The current is the IF voltage over the IF impedance of the same
+  state, measured with a test current, so the bench's IF load is not part of the fit. The same
+  run gives the IF impedance from 20 MHz to 2.44 GHz and the noise figure at the gm pair inputs.
+* **levels.sp** drives five levels a mode (HG -40 to -15 dBm, LG -30 to -5 dBm) for 6 ns and
+  reads the fundamentals of rfin and of the IF over the last seven RF periods.
+* **behaviour.sp** runs the fitted model: a level sweep from -40 to +4 dBm (P1dB), two tones at
+  2.42 and 2.425 GHz of -25 dBm each (IIP3 from the 15 and 30 MHz products), and .noise.
+* **conversion.sp** is the transistor comparison, HG at -40 and -22 dBm.
+
+The bench takes 6 CPU minutes a corner, about 3.5 of them in the two transistor conversion runs. Figures
+from ``signoff sim signoff/orobal.toml model`` on 2026-12-21, extracted core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - IIP3 HG (dBm)
+     - P1dB HG (dBm)
+     - P1dB LG (dBm)
+     - Gain error at -40 dBm (dB)
+     - Gain error at -22 dBm (dB)
+   * - tt
+     - -2.67
+     - -11.8
+     - -3.78
+     - 0.37
+     - 0.44
+   * - ss_cold
+     - -4.34
+     - -13.5
+     - -5.33
+     - 0.28
+     - 0.28
+   * - ss_hot_lowr
+     - -2.47
+     - -11.6
+     - -3.84
+     - 0.35
+     - 0.39
+   * - ss_hot_highr
+     - -4.73
+     - -13.9
+     - -4.97
+     - 0.86
+     - 0.91
+   * - ff_cold
+     - -2.06
+     - -11.2
+     - -3.93
+     - 0.28
+     - 0.35
+
+* **The LNA sets the compression.** The held-LO levels lose only 0.5 dB at -15 dBm at tt, and a
+  copy of the mixer with HG pair devices a tenth as wide (same overdrive, a tenth of the current)
+  moved the fitted knee at rfin from 0.114 to 0.117 V. The pseudo-differential pair cancels its
+  own odd-order terms, so the compression comes from the CG and CS branches, whose signal
+  currents approach their bias near -15 dBm. IIP3 is 8 to 12 dB better than the -10 dBm budget.
+* **The model reads high where the IF headroom is small.** At four corners the model is 0.28 to
+  0.37 dB above the transistors, and at ss_hot_highr, where the rsil drop is largest, 0.86 dB.
+  The held-LO runs keep the IF nodes still, so they cannot see the quad leave saturation as the
+  IF swings with the LO running. The same blindness makes the planted fault below work.
+* **The model's intercept is optimistic.** At tt the transistors lose 0.17 dB from -40 to
+  -22 dBm and the model 0.10 dB, and the project row model_compression holds the difference
+  under 1 dB. A two-tone run of the transistors at tt (``make two-tone``, doc/records/) gives an
+  IIP3 of -5.4 dBm against the model's -2.7 dBm, so the model reads 2.8 dB high there, still
+  8.6 dB clear of the -14 dBm row. The IF headroom is not the cause: with the LO held and ifp
+  forced from 0.75 V down to 0.5 V by a source, the RF current that the quad delivers into it
+  falls by less than 1% (0.4 V costs 4%, 0.2 V 25%), and at -25 dBm a tone pair swings each IF
+  node by about 0.16 V. The extra products come from something the LO-held runs do not hold
+  still, most likely the HG pair's drain dropping at each LO crossing, and the model does not
+  capture it.
+* **LG agreement is not checked.** At tt the LG model gives 8.90 dB against 7.53 dB on the
+  transistors (``conversion`` in the CI run), 1.4 dB high. No row compares LG gain, and p1db_lg
+  is a stretch row, so that figure is an estimate.
+* **Choosing the planted model fault.** Four slips in the mixer were run at tt. Switch gates
+  coupled through 10 fF in place of 1 pF gave 9.2 dB on the transistors and 1.7 dB of model
+  error, tenfold switches 16.3 dB and 2.8 dB, the HG pair gates biased from vb_lo 16.6 dB and
+  0.64 dB, and IF loads of half width 18.7 dB and 2.3 dB. The last keeps the HG gain row at tt
+  and fails model_agreement, so it is the planted fault (tests/faults/if_load_half_width.patch).
+  IIP3 did not fall below -5.9 dBm for any of them, and tying the LNA's CS bias port to the FB
+  line left every model figure within 0.2 dB.
 
 Margins before drawing
 ----------------------
@@ -125,8 +228,10 @@ half the EMF).
   at fixed current.
 * **Result.** After the mixer loads went to 420 ohm (see Extraction below), HG conversion gain
   on the schematic is 17.14 dB at ss_hot_lowr and the noise figure 4.61 dB there (``signoff
-  run --only spec`` on the schematic, 2026-12-21). Both budgets are missed after three attempts
-  and stand in the README with these figures. No row of the specification fails.
+  run --only spec`` on the schematic, 2026-12-21). Both budgets were missed after three
+  attempts. The noise figure read 0.14 dB high then (see Benches above), so on the schematic it
+  is 4.47 dB and meets its budget, while the extracted core's 4.59 dB still misses it. The gain
+  budget stands in the README with its figure. No row of the specification fails.
 
 Supply rejection under mismatch
 -------------------------------

@@ -61,15 +61,15 @@ waits for. DR1 to DR13 are findings on the plan, LR1 to LR5 on the first-cut cir
      - high
      - With n = 4 the LNA noise figure at ss_hot reached 4.8 to 4.9 dB before extraction.
      - n = 6 (CS at 6 mA), with S11 rechecked for the larger CS gate.
-     - Now: row nf_lna at every corner, on the schematic. The extracted core waits for the
-       LNA layout.
+     - Now: row nf_lna at every corner on the extracted core, and the model bench's noise
+       fit.
    * - DR7
      - high
      - The coupling resistor loaded the CG output four times harder than the CS output,
        1.6 dB of imbalance, and the CG pole sat near 4 GHz.
      - The coupling's first resistor is part of each load ratio and comes from the load's rppd
        array, and the CS node gets a MIM capacitor so that both time constants match.
-     - Now: rows balun_gain and balun_phase at every corner, on the schematic.
+     - Now: rows balun_gain and balun_phase at every corner on the extracted core.
    * - DR8
      - medium
      - A model that compressed only in the LNA read IIP3 about 10 dB optimistic, since the HG
@@ -77,7 +77,9 @@ waits for. DR1 to DR13 are findings on the plan, LR1 to LR5 on the first-cut cir
      - Compression is fitted from the IF current of the LNA and HG pair at five levels up to
        -15 dBm, the HG pair gets I/gm of at least 0.14 V, and a project row compares model and
        transistors at -22 dBm.
-     - Waits for the model. The HG pair's I/gm is in the mixer's sizing script.
+     - Now: ``model`` at every corner fits the tanh from the LO-held IF current at five levels
+       a mode (rows iip3_hg and p1db_lg), and the project row model_compression compares model
+       and transistors at -22 dBm. The HG pair's I/gm is in the mixer's sizing script.
    * - DR9
      - medium
      - A start-up bench with the LO running for 4 us cost 19 to 114 CPU minutes a corner.
@@ -114,7 +116,9 @@ waits for. DR1 to DR13 are findings on the plan, LR1 to LR5 on the first-cut cir
      - The decoder has no timed path, so the flow reported infinite slack.
      - A virtual clock with input and output delays on every port, and a report with no timed
        path fails.
-     - Waits for the logic flow, listed as pending.
+     - Now: ``flow`` constrains every port to a 10 ns virtual clock, and its timing script
+       fails when a port starts or ends no timed path. tests/test_flow.py feeds the report
+       reader a report with no path, which must fail. Rows flow_slack_slow and flow_slack_fast.
    * - LR1
      - high
      - Margins too thin for the drawn core: HG conversion gain 16.48 dB at ss_hot_lowr, LNA
@@ -148,7 +152,8 @@ waits for. DR1 to DR13 are findings on the plan, LR1 to LR5 on the first-cut cir
      - low
      - The IF common mode moves by 80 mV between HG and LG at tt.
      - The datasheet gives it per mode.
-     - Waits for the datasheet.
+     - The datasheet's electrical characteristics, from ``conversion`` (if_cm_hg_v and
+       if_cm_lg_v at every corner).
    * - LR5
      - medium
      - Over 30 seeds the LNA gain imbalance reached 0.52 dB, because the CS current spread by

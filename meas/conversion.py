@@ -26,6 +26,11 @@ def gain(plot):
     return spectrum.gain_db(amplitude, reference_amplitude())
 
 
+def common_mode(plot):
+    level = 0.5 * (plot["v(ifp)"] + plot["v(ifn)"])
+    return spectrum.average(plot.scale.real, level, *WINDOW)
+
+
 def power_mw(plot, vdd):
     current = -plot["i(vdd)"]
     return 1e3 * vdd * spectrum.average(plot.scale.real, current, *WINDOW)
@@ -40,7 +45,8 @@ def measure(parser):
     power = power_mw(high, options.vdd)
     if not np.isfinite(power) or power <= 0:
         raise ValueError(f"supply power {power} mW is not a drawn power")
-    return {"gain_hg_db": gain(high), "power_mw": power, "gain_lg_db": gain(low)}
+    return {"gain_hg_db": gain(high), "power_mw": power, "gain_lg_db": gain(low),
+            "if_cm_hg_v": common_mode(high), "if_cm_lg_v": common_mode(low)}
 
 
 if __name__ == "__main__":

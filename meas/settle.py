@@ -43,3 +43,24 @@ def settle_time(time, current, output, reference_time, reference_current, refere
             & (output <= OUTPUT_WINDOW[1] * vdd))
     settled = settled_from(time, good, time[0])
     return float(time[-1]) if settled is None else settled
+
+
+def period_average(time, signal, period, points=32):
+    """Running mean over one period on a uniform grid, which removes a ripple of that period.
+
+    Each point is the mean of the samples of the period that ends there, so the result
+    starts once one period of samples lies behind it.
+    """
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if not period > 0:
+        raise ValueError("the averaging period must be positive")
+    if time.shape != signal.shape or time.size < 2 or time[-1] - time[0] < 2 * period:
+        raise ValueError("the waveform must hold at least two periods")
+    step = period / points
+    grid = np.arange(time[0], time[-1] + 0.5 * step, step)
+    grid = grid[grid <= time[-1]]
+    uniform = np.interp(grid, time, signal)
+    running = np.convolve(uniform, np.full(points, 1.0 / points), mode="valid")
+    return grid[points - 1:], running
+

@@ -8,6 +8,13 @@ import tomllib
 from meas import corners
 
 CORNERS = ["tt", "ss_cold", "ss_hot_lowr", "ss_hot_highr", "ff_cold"]
+
+# Benches whose figures come from something other than the circuit's netlist
+ORIGINS = {
+    "model": "model fitted to the extracted core",
+    "logic": "RTL in Icarus, kit cells in ngspice",
+    "flow": "routed decoder in OpenSTA",
+}
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 
@@ -86,7 +93,7 @@ def table(config, values, source=None):
         worst_each, (where, worst) = worst_row(found, sense)
         cells = [f"{worst_each[corner]:.4g}" if corner in worst_each else "" for corner in CORNERS]
         samples = max(len(numbers) for numbers in found.values())
-        netlist = source or "/".join(sorted(netlists[name]))
+        netlist = ORIGINS.get(row["figure"].split(".")[0]) or source or "/".join(sorted(netlists[name]))
         origin = netlist + (f", worst of {samples} seeds" if samples > 1 else "")
         lines.append(f"| {name} | {limit(row)} | " + " | ".join(cells) + f" | {worst:.4g} ({where}) | {origin} |")
     return "\n".join(lines)

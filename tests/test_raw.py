@@ -25,6 +25,7 @@ def test_conversion_post_on_known_tone(run_case):
     assert values["gain_hg_db"] == pytest.approx(10.0, abs=0.01)
     assert values["gain_lg_db"] == pytest.approx(10.0, abs=0.01)
     assert values["power_mw"] == pytest.approx(12.0, rel=1e-3)
+    assert values["if_cm_hg_v"] == pytest.approx(0.6, abs=1e-6)
 
 
 def test_conversion_post_catches_halved_tone(run_case):

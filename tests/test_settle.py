@@ -45,3 +45,27 @@ def test_output_outside_window_never_settles():
 def test_short_reference_fails():
     with pytest.raises(ValueError):
         settle.settle_time(TIME, TIME, TIME, TIME[:10], TIME[:10], TIME[:10], VDD, BUDGET)
+
+
+def test_period_average_removes_the_lo_ripple():
+    period = 1 / 2.4e9
+    time = np.linspace(0, 200 * period, 20001)
+    signal = 4.4e-3 + 1e-3 * np.sin(2 * np.pi * time / period)
+    grid, mean = settle.period_average(time, signal, period)
+    assert grid[0] == pytest.approx(period * 31 / 32)
+    assert np.max(np.abs(mean - 4.4e-3)) < 1e-6
+
+
+def test_period_average_over_half_the_period_leaves_ripple():
+    period = 1 / 2.4e9
+    time = np.linspace(0, 200 * period, 20001)
+    signal = 4.4e-3 + 1e-3 * np.sin(2 * np.pi * time / period)
+    _, mean = settle.period_average(time, signal, period / 2)
+    assert np.max(np.abs(mean - 4.4e-3)) > 1e-4
+
+
+def test_period_average_refuses_a_short_waveform():
+    with pytest.raises(ValueError):
+        settle.period_average([0.0, 1e-10], [1.0, 1.0], 1 / 2.4e9)
+    with pytest.raises(ValueError):
+        settle.period_average([0.0, 1e-9], [1.0, 1.0], 0.0)

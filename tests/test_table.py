@@ -78,3 +78,17 @@ def test_source_label_replaces_the_run_label(tmp_path, config):
     lines = table.table(config, extracted, "extracted").splitlines()
     assert lines[2].endswith("| 18 (ss_cold) | extracted |")
     assert lines[3].endswith("| not built | pending |")
+
+
+def test_model_rows_name_the_model(tmp_path):
+    path = tmp_path / "orobal.toml"
+    path.write_text(textwrap.dedent("""
+        [[spec]]
+        name = "iip3"
+        figure = "model.iip3_hg_dbm"
+        min = -14
+        unit = "dBm"
+    """))
+    measured = values(tmp_path / "values.csv", [("iip3", "tt", -2.7, "schematic")])
+    line = table.table(path, measured, "extracted core").splitlines()[2]
+    assert line.endswith("| -2.7 (tt) | model fitted to the extracted core |")
