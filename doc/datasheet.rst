@@ -204,3 +204,8 @@ Limitations
   (7.1 degrees) and HG supply rejection (33.6 dB) miss their limits.
 * The switch gates of the mixer reach 1.41 V at ff_cold with the LO running, within the 1.65 V
   gate rating of the kit's process specification but above the supply.
+* The noise figure is specified at 2.4 GHz. At 0.4 GHz it rises to 4.97 dB at ss_hot_lowr
+  (``make curves``), close to the 5 dB limit.
+* The model reads the HG gain up to 0.86 dB high (at ss_hot_highr), its IIP3 2.8 dB high at tt
+  against a two-tone run of the transistors (-5.4 dBm, ``make two-tone``), and its LG gain
+  1.4 dB high at tt.

@@ -336,11 +336,16 @@ Schematic against extracted
 ---------------------------
 
 The table gives the worst figure of every row over the corners (and over the 30 seeds for the
-mismatch rows) with the LNA, balun and bias block as schematics and as extracted layouts. Both
-come from ``signoff run --only spec`` on 2026-12-21, the extracted one on signoff/orobal.toml and
-the schematic one on a copy of it without the three layout keys, with the mixer and the decoder
-as schematics in both. Loss is positive where the extracted figure is worse. The mismatch rows
-also move because the extracted netlists draw their mismatch in another device order.
+mismatch rows) with the LNA, balun and bias block as schematics and as extracted layouts, with the
+mixer and the decoder as schematics in both. The extracted figures come from the ``.ci/run`` of
+commit 5d376a6 on a clean clone (2026-12-22). The schematic figures come from ``signoff run
+--only spec`` on a copy of signoff/orobal.toml without the three layout keys, on the same
+circuit, benches and model on 2026-12-22. In that run the model bench stopped at ff_cold and
+ss_hot_highr on a singular-matrix warning that gmin stepping had cleared, so its rows at those
+two corners come from a second ``signoff sim`` of the model bench after the bench stopped
+treating that warning as a failure. Loss is positive where the extracted figure is worse. The
+mismatch rows also move because the extracted netlists draw their mismatch in another device
+order, and the logic and flow rows do not depend on the analog netlist.
 
 .. list-table::
    :header-rows: 1
@@ -382,9 +387,9 @@ also move because the extracted netlists draw their mismatch in another device o
      - +1.36
    * - nf_lna
      - ≤ 5 dB
-     - 4.609 (ss_hot_lowr)
-     - 4.724 (ss_hot_lowr)
-     - +0.115
+     - 4.467 (ss_hot_lowr)
+     - 4.586 (ss_hot_lowr)
+     - +0.119
    * - balun_gain
      - ≤ 1 dB
      - 0.6305 (ss_hot_highr)
@@ -420,6 +425,46 @@ also move because the extracted netlists draw their mismatch in another device o
      - 1690 (ss_cold)
      - 1604 (ss_cold)
      - -86.6
+   * - iip3_hg
+     - ≥ -14 dBm
+     - -5.307 (ss_hot_highr)
+     - -4.727 (ss_hot_highr)
+     - -0.58
+   * - model_agreement
+     - ≤ 1 dB
+     - 0.8678 (ss_hot_highr)
+     - 0.8623 (ss_hot_highr)
+     - -0.00548
+   * - p1db_lg
+     - ≥ -8 dBm (stretch)
+     - -5.491 (ss_cold)
+     - -5.327 (ss_cold)
+     - -0.164
+   * - logic_bench
+     - ≤ 0
+     - 0 (tt)
+     - 0 (tt)
+     - +0
+   * - logic_reset
+     - ≤ 0
+     - 0 (tt)
+     - 0 (tt)
+     - +0
+   * - flow_routed
+     - ≤ 0
+     - 0 (tt)
+     - 0 (tt)
+     - +0
+   * - flow_slack_slow
+     - ≥ 0 ns
+     - 4.688 (tt)
+     - 4.688 (tt)
+     - +0
+   * - flow_slack_fast
+     - ≥ 0 ns
+     - 4.283 (tt)
+     - 4.283 (tt)
+     - +0
    * - conversion_gain_lg
      - ≥ 0 dB (stretch)
      - 5.035 (ss_hot_lowr)
@@ -500,6 +545,11 @@ also move because the extracted netlists draw their mismatch in another device o
      - 727.7 (ss_cold)
      - 751.8 (ss_cold)
      - +24.1
+   * - model_compression
+     - ≤ 1 dB
+     - 0.9213 (ss_hot_highr)
+     - 0.9068 (ss_hot_highr)
+     - -0.0144
 
 The main costs are the HG gain (0.63 dB at ss_hot_lowr), the HG match at tt (1.4 dB, the
 stretch row), and the LNA phase error, all from the capacitance at the CG and CS drains

@@ -84,7 +84,8 @@ waits for. DR1 to DR13 are findings on the plan, LR1 to LR5 on the first-cut cir
      - medium
      - A start-up bench with the LO running for 4 us cost 19 to 114 CPU minutes a corner.
      - ``startup`` holds the LO at DC. Start-up with the LO running becomes a make target.
-     - Now: CPU time of ``startup`` in the README. The make target waits for a later part.
+     - Now: CPU time of ``startup`` in the README, and ``make startup-lo`` (3 us with the LO
+       running, judged on means over each LO period) with its record in doc/records/.
    * - DR10
      - high
      - Judged against its own final value, a balun that never starts settled at once and
@@ -125,9 +126,11 @@ waits for. DR1 to DR13 are findings on the plan, LR1 to LR5 on the first-cut cir
        noise figure 4.63 dB there, and 35.84 dB at the worst of 30 rejection seeds.
      - Budgets of at least 17.5 dB, at most 4.5 dB and at least 38 dB on the schematic before
        drawing. The LNA load units are 10% longer, the pair lines are filtered, the LG coupling
-       corners sit near 200 MHz and the LG pair is longer. The gain and noise budgets at
-       ss_hot_lowr and the LG rejection budget are still missed after three attempts each
-       (design notes, Margins before drawing).
+       corners sit near 200 MHz and the LG pair is longer. The gain budget at ss_hot_lowr and
+       the LG rejection budget are still missed after three attempts each (design notes,
+       Margins before drawing). The noise figure then read 0.14 dB high (design notes,
+       Benches), and corrected it meets its budget on the schematic (4.47 dB) but not on the
+       extracted core (4.59 dB).
      - Rows conversion_gain_hg, nf_lna and psrr_mismatch at every corner on the drawn LNA,
        balun and bias, and the schematic-against-extracted table in the design notes.
    * - LR2
@@ -153,7 +156,8 @@ waits for. DR1 to DR13 are findings on the plan, LR1 to LR5 on the first-cut cir
      - The IF common mode moves by 80 mV between HG and LG at tt.
      - The datasheet gives it per mode.
      - The datasheet's electrical characteristics, from ``conversion`` (if_cm_hg_v and
-       if_cm_lg_v at every corner).
+       if_cm_lg_v at every corner). On the drawn core the step is larger than on the first cut,
+       0.73 V in HG against 0.53 V in LG at tt, and LG reaches 0.32 V at the lowest corner.
    * - LR5
      - medium
      - Over 30 seeds the LNA gain imbalance reached 0.52 dB, because the CS current spread by

@@ -70,7 +70,7 @@ def collect(run):
 
 
 def cell(value):
-    return f"{value:.3g}" if abs(value) < 100 else f"{value:.0f}"
+    return f"{value:.4g}" if abs(value) < 1000 else f"{value:.0f}"
 
 
 def characteristics(run, caption):

@@ -46,24 +46,46 @@ class BenchError(RuntimeError):
 
 # SIMULATION
 
+class Run:
+    """One deck started in its folder; finish() waits for it and returns its plots, or fails."""
+
+    def __init__(self, folder, deck, expected_plots):
+        folder.mkdir(exist_ok=True)
+        shutil.copy(DECKS / deck, folder / deck)
+        self.folder, self.deck, self.expected = folder, deck, expected_plots
+        self.log = folder / (pathlib.Path(deck).stem + ".log")
+        self.stream = open(self.log, "w")
+        self.process = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=self.stream,
+                                        stderr=subprocess.STDOUT)
+
+    def finish(self):
+        status = self.process.wait()
+        self.stream.close()
+        text = self.log.read_text(errors="replace")
+        # A singular matrix that gmin stepping then clears is only a warning, so it is not a marker.
+        for marker in ("Error", "aborted", "Timestep too small"):
+            if marker in text:
+                raise BenchError(f"{self.deck}: ngspice reports '{marker}' (see {self.log})")
+        if status != 0:
+            raise BenchError(f"{self.deck}: ngspice exited with {status} (see {self.log})")
+        plots = raw.read(self.folder / (pathlib.Path(self.deck).stem + ".raw"))
+        if len(plots) != self.expected:
+            raise BenchError(f"{self.deck}: {len(plots)} plots where {self.expected} were expected")
+        return plots
+
+
 def simulate(folder, deck, expected_plots):
-    """Run one deck in the run folder and return its plots, or fail."""
-    shutil.copy(DECKS / deck, folder / deck)
-    log = folder / (pathlib.Path(deck).stem + ".log")
-    with open(log, "w") as stream:
-        status = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=stream,
-                                stderr=subprocess.STDOUT).returncode
-    text = log.read_text(errors="replace")
-    # A singular matrix that gmin stepping then clears is only a warning, so it is not a marker.
-    for marker in ("Error", "aborted", "Timestep too small"):
-        if marker in text:
-            raise BenchError(f"{deck}: ngspice reports '{marker}' (see {log.name})")
-    if status != 0:
-        raise BenchError(f"{deck}: ngspice exited with {status} (see {log.name})")
-    plots = raw.read(folder / (pathlib.Path(deck).stem + ".raw"))
-    if len(plots) != expected_plots:
-        raise BenchError(f"{deck}: {len(plots)} plots where {expected_plots} were expected")
-    return plots
+    return Run(folder, deck, expected_plots).finish()
+
+
+def comparison_run(folder, level):
+    """The transistor conversion deck at one level, in a folder of its own beside the netlist."""
+    own = folder / f"conversion_{-level:.0f}dbm"
+    own.mkdir(exist_ok=True)
+    for name in ("header.spice", "cells.spice"):
+        shutil.copy(folder / name, own / name)
+    (own / "level.spice").write_text(f".param emf={fit.emf_amplitude(level):.6g}\n")
+    return Run(own, "conversion.sp", 1)
 
 
 def point(plot, name, frequency=None):
@@ -269,14 +291,23 @@ def run(folder, corner):
     if "SPICE_USERINIT_DIR" not in os.environ:
         raise BenchError("SPICE_USERINIT_DIR is unset, so ngspice would run without the kit's models")
 
-    small = read_small(simulate(folder, "small.sp", 2 * (2 + 3 * len(SPLITS))))
-    levels = read_levels(simulate(folder, "levels.sp", sum(map(len, LEVELS_DBM.values()))), small)
+    # The transistor runs share no result, so they run side by side, one ngspice thread each.
+    comparisons = [comparison_run(folder, level) for level in COMPARISON_DBM]
+    small_run = Run(folder, "small.sp", 2 * (2 + 3 * len(SPLITS)))
+    levels_run = Run(folder, "levels.sp", sum(map(len, LEVELS_DBM.values())))
+    try:
+        small = read_small(small_run.finish())
+        levels = read_levels(levels_run.finish(), small)
+    except Exception:
+        for run in (small_run, levels_run, *comparisons):
+            run.process.kill()
+        raise
     misfits = {}
     cards = parameters(small, levels, misfits)
     write_cards(cards, folder / "model_cards.spice", corner)
     shutil.copy(OSDI, folder / "orobal.osdi")
     gains, two_tone, nf_model = read_behaviour(simulate(folder, "behaviour.sp", BEHAVIOUR_PLOTS))
-    transistor = read_conversion(simulate(folder, "conversion.sp", len(COMPARISON_DBM)))
+    transistor = read_conversion([plot for run in comparisons for plot in run.finish()])
 
     model_at = {level: float(np.interp(level, SWEEP_DBM, gains["hg"])) for level in COMPARISON_DBM}
     figures = {

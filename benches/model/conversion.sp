@@ -1,6 +1,7 @@
-Orobal model comparison: HG conversion gain of the transistors at -40 and -22 dBm
+Orobal model comparison: HG conversion gain of the transistors at the level of level.spice
 .include header.spice
 .include cells.spice
+.include level.spice
 .include blocks/orobal.spice
 
 * SUPPLY AND STATIC PINS
@@ -11,8 +12,8 @@ rhg hg_drive hg 1k
 ven en_drive 0 {vdd}
 ren en_drive en 1k
 
-* RF SOURCE AT 2.42 GHZ, -40 DBM AVAILABLE
-vrf rf_emf 0 dc 0 sin(0 6.3246m 2.42g)
+* RF SOURCE AT 2.42 GHZ
+vrf rf_emf 0 dc 0 sin(0 {emf} 2.42g)
 rrf rf_emf rf_src 50
 cblock rf_src rf_board 1n
 lpad rf_board rf_wire 1.5n
@@ -34,13 +35,7 @@ xdut rfin lop lon ifp ifn hg en iref vdd 0 orobal
 
 .control
 set num_threads=1
-set appendwrite
-shell rm -f conversion.raw
 save v(ifp) v(ifn)
-tran 2p 70n 0 4p
-write conversion.raw v(ifp) v(ifn)
-destroy all
-alter @vrf[sin] = [ 0 50.238m 2.42g ]
 tran 2p 70n 0 4p
 write conversion.raw v(ifp) v(ifn)
 .endc
