@@ -26,8 +26,8 @@ one 1.2 V supply (1.08 to 1.32 V), from -40 to 85 C.
 
 ## Results
 
-The last `.ci/run` on a clean clone (commit 5d376a6, 2026-12-22, 39 min 49 s on 8 cores while
-simulations outside CI shared the machine) ended each configuration with these verdicts:
+The last `.ci/run` on a clean clone (commit 3a8e717, 2026-12-22, 30 min 23 s on 8 cores while
+one simulation outside CI shared the machine) ended each configuration with these verdicts:
 
 ```
 SIGNOFF PASS balun: 5 passed; not applicable: lef, rebuilt, goals, faults
@@ -39,9 +39,8 @@ SIGNOFF PASS orobal: 3 passed; not applicable: logic, liberty, arcs, reference, 
 Every row of the specification is met at every corner, with the LNA, the inverter balun and the
 bias block drawn and extracted, the mixer and the mode decoder simulated as schematics, and
 estimated wire loads on the routes between blocks. All four planted faults are caught. In that
-run the spec check of the models configuration took 973 s and its three faults 1300 s, most of
-it the model fault rerunning the model bench at five corners, two at a time. The model bench now
-runs its four transistor decks side by side, which roughly halves its wall time.
+run the spec check of the models configuration took 1031 s and its three faults 644 s, most of
+it the model fault rerunning the model bench at five corners, two at a time.
 
 signoff/pending still lists one case, which CI does not run because it lies outside the
 specification's corners: at ff, 1.08 V, 85 C with wcs passives, a crossing of the
@@ -75,7 +74,7 @@ cells and its routed layout. The project's own rows follow the locked ones.
 | stability_balun | ≥ 45 deg | 180 | 180 | 180 | 180 | 180 | 180 (tt) | extracted core |
 | startup_balun | ≤ 2000 ns | 1341 | 1604 | 1520 | 1243 | 1242 | 1604 (ss_cold) | extracted core |
 | iip3_hg | ≥ -14 dBm | -2.668 | -4.338 | -2.471 | -4.727 | -2.061 | -4.727 (ss_hot_highr) | model fitted to the extracted core |
-| model_agreement | ≤ 1 dB | 0.3714 | 0.2807 | 0.3506 | 0.8623 | 0.2799 | 0.8623 (ss_hot_highr) | model fitted to the extracted core |
+| model_agreement | ≤ 1 dB | 0.3714 | 0.2807 | 0.3507 | 0.8624 | 0.2799 | 0.8624 (ss_hot_highr) | model fitted to the extracted core |
 | p1db_lg | ≥ -8 dBm (stretch) | -3.78 | -5.327 | -3.836 | -4.972 | -3.927 | -5.327 (ss_cold) | model fitted to the extracted core |
 | logic_bench | ≤ 0 | 0 |  |  |  |  | 0 (tt) | RTL in Icarus, kit cells in ngspice |
 | logic_reset | ≤ 0 | 0 |  |  |  |  | 0 (tt) | RTL in Icarus, kit cells in ngspice |
@@ -98,7 +97,7 @@ cells and its routed layout. The project's own rows follow the locked ones.
 | junction_forward | ≤ 100 mV | 0.3148 | 0.3674 | 0.3495 | 0.2367 | 0.3101 | 0.3674 (ss_cold) | extracted core |
 | turnon_hg | ≤ 3000 ns | 1773 | 2541 | 1983 | 2304 | 1488 | 2541 (ss_cold) | extracted core |
 | turnon_lg | ≤ 1500 ns | 623.6 | 751.8 | 556.8 | 727.6 | 681.5 | 751.8 (ss_cold) | extracted core |
-| model_compression | ≤ 1 dB | 0.4404 | 0.2769 | 0.3901 | 0.9068 | 0.3475 | 0.9068 (ss_hot_highr) | model fitted to the extracted core |
+| model_compression | ≤ 1 dB | 0.4404 | 0.2769 | 0.3902 | 0.9069 | 0.3476 | 0.9069 (ss_hot_highr) | model fitted to the extracted core |
 
 Project rows run outside CI, as make targets whose results are recorded:
 
@@ -279,7 +278,7 @@ reads the raw files where a figure needs numpy.
 | `stability` | AC 10 MHz to 50 GHz, Tian's double injection, source at 50 ohm, open and shorted | pm_lna_deg, pm_balun_deg, the same with _open and _short, and each loop's peak loop gain, crossings and gain margin | 17 s |
 | `startup` | transient 4 us, LG, LO held, against a run at full VDD | settle_ns | 11 s |
 | `powerdown` | transients with the LO running in HG, LG and power-down (8.5 ns each), then en turn-on in HG and LG with the LO held (6 us each) | idd_pd_ua, vmax_hg_v, vmax_lg_v, vmax_pd_v, junction_forward_mv, turnon_hg_ns, turnon_lg_ns, and rail_excess_mv printed | 69 s |
-| `model` | command: LO-held AC, noise and level runs, fit, model runs, two transistor conversion runs | iip3_hg_dbm, p1db_lg_dbm, gain_error_db, compression_error_db, and the fit's figures | 362 s |
+| `model` | command: LO-held AC, noise and level runs, fit, model runs, two transistor conversion runs | iip3_hg_dbm, p1db_lg_dbm, gain_error_db, compression_error_db, and the fit's figures | 362 s in one process (3 min wall with its four transistor decks side by side) |
 | `logic` | command: Icarus testbench and reset test, kit-cell decoder at tt, no corner | failures, reset_unknowns, checks, cell_mismatches | 4.5 s |
 | `flow` | command: stock OpenROAD flow to a routed layout, OpenSTA at the slow and fast corners, no corner | route_violations, slack_slow_ns, slack_fast_ns | 58 s |
 
