@@ -159,7 +159,7 @@ endef
 
 .PHONY: startup-lo two-tone
 
-# LG start-up with the LO running, about an hour of CPU at tt
+# LG start-up with the LO running, about 3 CPU hours at tt
 startup-lo: layout
 	$(call record,startup_lo)
 

@@ -85,7 +85,8 @@ waits for. DR1 to DR13 are findings on the plan, LR1 to LR5 on the first-cut cir
      - A start-up bench with the LO running for 4 us cost 19 to 114 CPU minutes a corner.
      - ``startup`` holds the LO at DC. Start-up with the LO running becomes a make target.
      - Now: CPU time of ``startup`` in the README, and ``make startup-lo`` (3 us with the LO
-       running, judged on means over each LO period) with its record in doc/records/.
+       running, judged on means over each LO period), which settles in 1344 ns at tt against
+       1341 ns with the LO held (doc/records/startup_lo.txt). It took about 3 CPU hours.
    * - DR10
      - high
      - Judged against its own final value, a balun that never starts settled at once and

@@ -26,7 +26,7 @@ one 1.2 V supply (1.08 to 1.32 V), from -40 to 85 C.
 
 ## Results
 
-The last `.ci/run` on a clean clone (commit 3a8e717, 2026-12-22, 30 min 23 s on 8 cores while
+The last `.ci/run` on a clean clone (commit 356b0a5, 2026-12-22, 27 min 1 s on 8 cores while
 one simulation outside CI shared the machine) ended each configuration with these verdicts:
 
 ```
@@ -39,7 +39,7 @@ SIGNOFF PASS orobal: 3 passed; not applicable: logic, liberty, arcs, reference, 
 Every row of the specification is met at every corner, with the LNA, the inverter balun and the
 bias block drawn and extracted, the mixer and the mode decoder simulated as schematics, and
 estimated wire loads on the routes between blocks. All four planted faults are caught. In that
-run the spec check of the models configuration took 1031 s and its three faults 644 s, most of
+run the spec check of the models configuration took 908 s and its three faults 589 s, most of
 it the model fault rerunning the model bench at five corners, two at a time.
 
 signoff/pending still lists one case, which CI does not run because it lies outside the
@@ -105,7 +105,7 @@ Project rows run outside CI, as make targets whose results are recorded:
 |---|---|---|---|---|
 | psrr_lo_running, 5 MHz ripple with the LO running, worst of HG and LG | ≥ 35 dB (stretch) | 102.7 dB (HG 107.2 dB) | `make psrr-lo` (28 CPU minutes) | doc/curves/psrr_lo_running.csv |
 | HG IIP3 of the transistors, two tones at -25 dBm | none, against the model's -2.67 dBm | -5.44 dBm | `make two-tone` (6 CPU minutes) | doc/records/two_tone.txt |
-| LG start-up with the LO running | none, against startup_balun | not recorded yet (the first run was still going) | `make startup-lo` | doc/records/startup_lo.txt |
+| LG start-up with the LO running, 3 us, judged on means over each LO period | none, against startup_balun (1341 ns with the LO held) | 1344 ns | `make startup-lo` (about 3 CPU hours) | doc/records/startup_lo.txt |
 
 Budgets of the architecture that the design still misses, with no row of the specification
 failing, each after three recorded attempts (doc/design_notes.rst):
