@@ -41,7 +41,7 @@ xdut rfin lop lon ifp ifn hg en iref vdd 0 orobal
 vunit unit_top 0 1
 xunit unit_top 0 0 rppd w=3u l=6.6u b=0
 vrpref rpref_top 0 1
-xrpref rpref_top 0 0 rppd w=3u l=4.35u b=0
+xrpref rpref_top 0 0 rppd w=3u l=5.2u b=0
 
 * RPPD NOISE CHECK
 * A lone load unit fed by a current source must show 4kTR at its node.

@@ -17,9 +17,9 @@ rpad rf_wire rfin 1.13
 cpad rfin 0 300f
 
 * LO PINS ON THEIR 50 OHM SOURCES
-vlop lop_drive 0 1
+vlop lop_drive 0 dc 1 ac 0
 rlop lop_drive lop 50
-vlon lon_drive 0 0
+vlon lon_drive 0 dc 0 ac 0
 rlon lon_drive lon 50
 
 * GATE FEEDS
@@ -38,15 +38,32 @@ xdut rfin lop lon ifp ifn hg en iref vdd 0 orobal
 
 .control
 set num_threads=1
-* LO swing at the gates in the conversion run at tt (0.966 V peak to peak)
-let lo_swing = 0.483
-set lo_swing = "$&lo_swing"
 set worst = 0
 * hg pin high, then low
 foreach hg_level 1 0
   if $hg_level eq 0
     alter vhg dc=0
   end
+
+  * held gate swing from this corner's LO coupling
+  * The running LO steps each pin by 1 V behind 50 ohm, and each gate follows by the ratio of the
+  * LO coupling capacitor to the quad's gate capacitance, which moves with process and the cap corner.
+  alter vgate_p dc = 0.8
+  alter vgate_n dc = 0.8
+  alter @vdd[acmag] = 0
+  alter @vlop[acmag] = 0.5
+  alter @vlon[acmag] = 0.5
+  alter @vlon[acphase] = 180
+  ac lin 1 2.4g 2.4g
+  let coupling = mag(v(xdut.xmixer.glop) - v(xdut.xmixer.glon)) / mag(v(lop_drive) - v(lon_drive))
+  let lo_swing = 0.5 * coupling
+  echo "hg $hg_level: LO coupling $&coupling, held gate swing $&lo_swing V a side"
+  set lo_swing = "$&lo_swing"
+  destroy all
+  alter @vdd[acmag] = 1
+  alter @vlop[acmag] = 0
+  alter @vlon[acmag] = 0
+
   foreach state 1 0
     if $state eq 1
       alter vlop dc=1

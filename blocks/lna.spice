@@ -9,7 +9,7 @@
 * is set by phase instead, so AvCS is held within 0.4 dB of AvCG over the corners.
 
 * CG STAGE
-xcg cgd vb_cg in vss sg13_lv_nmos w=72u l=0.26u ng=12         ; 0.95 mA at gm/ID 11 (script 79 um at zero VSB), gate line near 0.8 V
+xcg cgd vb_cg in vss sg13_lv_nmos w=84u l=0.26u ng=14         ; 0.9 mA, two fingers over the script's 79 um hold the match against the larger Rp, gate line near 0.8 V
 xcgc vb_cg vss cap_cmim w=30u l=30u                          ; 1.35 pF gate ground
 * The CG gate follows 4% of the supply ripple on purpose. The CS drain follows vdd about 0.1 V/V
 * less than the CG drain (its gds against a 100 ohm load), and 4% on vb_cg moves the input node
@@ -34,15 +34,15 @@ xcfbd outn fbd cap_cmim w=8.4u l=8.4u                        ; as xcfb
 xrfbd vb_fb fbd vss rppd w=0.5u l=28.5u b=0                  ; as xrfb
 
 * BLEED
-xrp in rpb vss rppd w=3u l=4.35u b=0                         ; Rp 400 ohm plus the switch, 0.7 mA at 0.3 V
+xrp in rpb vss rppd w=3u l=5.2u b=0                          ; Rp 450 ohm plus the switch, lifted from 400 ohm for noise
 xrpsw rpb hg_en vss vss sg13_lv_nmos w=20u l=0.13u ng=4      ; 32 ohm on, opens Rp outside HG
 
 * CS STAGE
 * The CS device is short, unlike the CG device, because six CG widths at 0.26 um put 0.7 pF on
-* the input and S11 fails at 2.4 GHz. It keeps n = 6 in current.
+* the input and S11 fails at 2.4 GHz. It carries near 6.7 times the CG current.
 xccs in csg cap_cmim w=52u l=52u                             ; 4 pF, 0.9 of the signal past the Miller load
 xrcs vb_cs csg vss rppd w=0.5u l=190u b=0                    ; 100 kohm, the gate follows the input above 0.4 MHz, not vb_cs
-xcs csd csg vss vss sg13_lv_nmos w=156u l=0.13u ng=26        ; 5.9 mA at gm/ID 8
+xcs csd csg vss vss sg13_lv_nmos w=168u l=0.13u ng=28        ; 6.0 mA, 28 fingers for noise
 xrlcs1 vdd csd vss rppd w=3u l=6.6u b=0                      ; RLCS 111 ohm, 16/3 units tuned at 2.4 GHz (script 4.5)
 xrlcs2 vdd csd vss rppd w=3u l=6.6u b=0
 xrlcs3 vdd csd vss rppd w=3u l=6.6u b=0
@@ -51,17 +51,21 @@ xrlcs5 vdd csd vss rppd w=3u l=6.6u b=0
 xrlcs6 vdd csa vss rppd w=3u l=6.6u b=0                        ; string of three
 xrlcs7 csa csb vss rppd w=3u l=6.6u b=0
 xrlcs8 csb csd vss rppd w=3u l=6.6u b=0
-xccsd csd vss cap_cmim w=14u l=14u                           ; 294 fF, CS lag matches the CG lag at 2.4 GHz
+xccsd csd vss cap_cmim w=15.3u l=15.3u                       ; 351 fF, CS lag matches the CG lag at 2.4 GHz as drawn
 
 * OUTPUT COUPLING, FIRST SECTION
-xc1p cgd outp cap_cmim w=22u l=22u                           ; 0.73 pF, 90 MHz with four load units
+xc1p cgd outp cap_cmim w=22u l=22u                           ; 0.73 pF, 60 MHz with six load units
 xr1p1 outp op1 vss rppd w=3u l=6.6u b=0
 xr1p2 op1 op2 vss rppd w=3u l=6.6u b=0
 xr1p3 op2 op3 vss rppd w=3u l=6.6u b=0
-xr1p4 op3 vss vss rppd w=3u l=6.6u b=0
+xr1p4 op3 op4 vss rppd w=3u l=6.6u b=0
+xr1p5 op4 op5 vss rppd w=3u l=6.6u b=0
+xr1p6 op5 vss vss rppd w=3u l=6.6u b=0
 xc1n csd outn cap_cmim w=22u l=22u
 xr1n1 outn on1 vss rppd w=3u l=6.6u b=0
 xr1n2 on1 on2 vss rppd w=3u l=6.6u b=0
 xr1n3 on2 on3 vss rppd w=3u l=6.6u b=0
-xr1n4 on3 vss vss rppd w=3u l=6.6u b=0
+xr1n4 on3 on4 vss rppd w=3u l=6.6u b=0
+xr1n5 on4 on5 vss rppd w=3u l=6.6u b=0
+xr1n6 on5 vss vss rppd w=3u l=6.6u b=0
 .ends lna

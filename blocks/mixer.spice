@@ -20,10 +20,32 @@ xrl2p glp vb_mlg vss rppd w=1u l=11.5u b=0                  ; 3 kohm, 200 MHz wi
 xrl2n gln vb_mlg vss rppd w=1u l=11.5u b=0
 
 * GM PAIRS
-xmhp sp ghp vss vss sg13_lv_nmos w=20u l=0.13u ng=10         ; 1.1 mA at gm/ID 7, I/gm 0.142 V simulated
-xmhn sn ghn vss vss sg13_lv_nmos w=20u l=0.13u ng=10
-xmlp sp glp vss vss sg13_lv_nmos w=38.5u l=0.18u ng=14        ; 1.4 mA at gm/ID 7; 14 fingers at 0.18 um so that its output conductance matches and the held-LO current clears 80% of budget at 1.08 V
-xmln sn gln vss vss sg13_lv_nmos w=38.5u l=0.18u ng=14
+* Each half is several instances, because the kit draws one length error per instance and
+* that error, not the area term, sets the halves' current ratio at L=0.13u.
+xmhp1 sp ghp vss vss sg13_lv_nmos w=6u l=0.13u ng=3            ; 15 fingers a half, 1.5 mA at gm/ID 8
+xmhp2 sp ghp vss vss sg13_lv_nmos w=6u l=0.13u ng=3
+xmhp3 sp ghp vss vss sg13_lv_nmos w=6u l=0.13u ng=3
+xmhp4 sp ghp vss vss sg13_lv_nmos w=6u l=0.13u ng=3
+xmhp5 sp ghp vss vss sg13_lv_nmos w=6u l=0.13u ng=3
+xmhn1 sn ghn vss vss sg13_lv_nmos w=6u l=0.13u ng=3
+xmhn2 sn ghn vss vss sg13_lv_nmos w=6u l=0.13u ng=3
+xmhn3 sn ghn vss vss sg13_lv_nmos w=6u l=0.13u ng=3
+xmhn4 sn ghn vss vss sg13_lv_nmos w=6u l=0.13u ng=3
+xmhn5 sn ghn vss vss sg13_lv_nmos w=6u l=0.13u ng=3
+xmlp1 sp glp vss vss sg13_lv_nmos w=5.5u l=0.18u ng=2           ; 14 fingers a half at 0.18 um, 1.5 mA at gm/ID 7
+xmlp2 sp glp vss vss sg13_lv_nmos w=5.5u l=0.18u ng=2
+xmlp3 sp glp vss vss sg13_lv_nmos w=5.5u l=0.18u ng=2
+xmlp4 sp glp vss vss sg13_lv_nmos w=5.5u l=0.18u ng=2
+xmlp5 sp glp vss vss sg13_lv_nmos w=5.5u l=0.18u ng=2
+xmlp6 sp glp vss vss sg13_lv_nmos w=5.5u l=0.18u ng=2
+xmlp7 sp glp vss vss sg13_lv_nmos w=5.5u l=0.18u ng=2
+xmln1 sn gln vss vss sg13_lv_nmos w=5.5u l=0.18u ng=2
+xmln2 sn gln vss vss sg13_lv_nmos w=5.5u l=0.18u ng=2
+xmln3 sn gln vss vss sg13_lv_nmos w=5.5u l=0.18u ng=2
+xmln4 sn gln vss vss sg13_lv_nmos w=5.5u l=0.18u ng=2
+xmln5 sn gln vss vss sg13_lv_nmos w=5.5u l=0.18u ng=2
+xmln6 sn gln vss vss sg13_lv_nmos w=5.5u l=0.18u ng=2
+xmln7 sn gln vss vss sg13_lv_nmos w=5.5u l=0.18u ng=2
 
 * LO COUPLING
 xcop lop glop cap_cmim w=25.8u l=25.8u                       ; 1 pF
@@ -37,7 +59,19 @@ xs2 ifn glon sp vss sg13_lv_nmos w=30u l=0.13u ng=10
 xs3 ifn glop sn vss sg13_lv_nmos w=30u l=0.13u ng=10
 xs4 ifp glon sn vss sg13_lv_nmos w=30u l=0.13u ng=10
 
+* BLEED
+* A fifth of the active pair's current reaches the IF nodes from PMOS sources, so the loads
+* carry less than the pair and the IF level keeps its headroom at the pair current that the
+* gain and, in LG, the start-up floor need. The references are single pair fingers on the pair
+* gate lines, so the bleed follows the pair over the corners and is off with its mode.
+xbl_hg bl_g vb_mhg vss vss sg13_lv_nmos w=2u l=0.13u ng=1        ; one HG pair finger
+xbl_lg bl_g vb_mlg vss vss sg13_lv_nmos w=2.75u l=0.18u ng=1     ; one LG pair finger
+xbl_dio bl_g bl_g vdd vdd sg13_lv_pmos w=20u l=0.5u ng=5          ; five units of 4u
+xbl_p ifp bl_g vdd vdd sg13_lv_pmos w=60u l=0.5u ng=15             ; three times the diode
+xbl_n ifn bl_g vdd vdd sg13_lv_pmos w=60u l=0.5u ng=15
+xbl_c bl_g vdd cap_cmim w=10u l=10u
+
 * LOADS
-xloadp vdd ifp vss rsil w=2u l=120u b=0                      ; 420 ohm, 0.46 V drop, 0.57 V at wcs and 85 C
+xloadp vdd ifp vss rsil w=2u l=120u b=0                      ; 420 ohm, drop held near 0.5 V by the load-tracking bias
 xloadn vdd ifn vss rsil w=2u l=120u b=0
 .ends mixer

@@ -4,7 +4,8 @@ Design review findings
 The plan was reviewed before any design work, and the first-cut circuit again before its
 margins were closed and its core drawn. Each finding below was shown with a concrete failing
 case. The last column says which run or test covers the finding today, and which part it still
-waits for. DR1 to DR13 are findings on the plan, LR1 to LR5 on the first-cut circuit.
+waits for. DR1 to DR13 are findings on the plan, LR1 to LR5 on the first-cut circuit, RR1 to
+RR9 on the signed-off front-end, and QR1 to QR5 on the plan of the quadrature receiver.
 
 .. list-table::
    :header-rows: 1
@@ -166,3 +167,115 @@ waits for. DR1 to DR13 are findings on the plan, LR1 to LR5 on the first-cut cir
      - The vb_cs replica is two whole CS fingers at 1:13 fed by nine PMOS units, and the CS
        current's sigma is 3.1% against 2.4% for the CG branch.
      - Rows balun_gain_mismatch and balun_phase_mismatch (30 seeds at tt).
+   * - RR1
+     - high
+     - At ff, 1.08 V, 85 C with wcs passives the CG device left saturation (VDS 0.15 V against
+       0.22 V): balun error 2.56 dB and 7.1 degrees, HG rejection 33.6 dB.
+     - The CG replica's source sits on an rppd divider from vdd, and a copy of the replica over
+       an rppd sets the LNA master current, so the CG, FB and CS currents fall with the supply
+       and the rppd corner. A start-up kick releases once vb_cg is up.
+     - Project rows balun_gain_fast_hot, balun_phase_fast_hot and psrr_fast_hot (ff_cold at
+       1.08 V and 85 C), and doc/crossings.rst.
+   * - RR2
+     - high
+     - Over 300 seeds at tt the worst LG sample gave 33.0 dB, and at ss_hot_highr the worst of
+       30 seeds 30.7 dB.
+     - Each pair half is several instances, the mixer lines come from long or self-cascoded
+       mirrors behind a firmer line capacitor. The ss_hot_highr budget is not met yet (see
+       signoff/pending).
+     - Row psrr_mismatch, goal spec.psrr_mismatch (38 dB), project row psrr_mismatch_hot and
+       ``make psrr-seeds`` (doc/records/psrr_seeds.txt).
+   * - RR3
+     - high
+     - The LG IF common mode fell to 0.32 V at one corner, and half-width IF loads were caught
+       by no row that looks at headroom.
+     - The pair currents follow 1/rsil through a load-tracking reference, and PMOS bleeds carry
+       a fifth of the pair current past the loads, so the IF drop stays near 0.5 V.
+     - Project rows if_cm_hg and if_cm_lg (0.5 V), and the planted fault if_load_half_width,
+       now aimed at if_cm_hg.
+   * - RR4
+     - medium
+     - HG gain kept 0.51 dB over its row at ss_hot_lowr before the mixer was drawn.
+     - The HG pair is 30 um a half at gm/ID near 8, and the bleed lets its current rise
+       without a larger load drop.
+     - Row conversion_gain_hg, goals spec.conversion_gain_hg (17.5 dB) and spec.power_hg
+       (15 mW), and the two-tone records at tt and ss_hot_highr.
+   * - RR5
+     - medium
+     - The model's compression was fitted with the LO held at tt's gate swing, and its IIP3
+       read 2.8 dB above the transistors' two-tone.
+     - Held levels come from each corner's own LO coupling, and the HG gm and knee are fitted
+       to running-LO conversion runs at -30 and -16 dBm.
+     - Rows model_agreement, model_compression and iip3_hg, and the two-tone records.
+   * - RR6
+     - high
+     - The bias block is drawn by a channel router inside the layout script (one Metal4 track
+       per net per band), 94,757 um2 with about 80% empty, and every supply-side track crosses
+       the quiet trunks.
+     - Redraw the bias block by hand and compact, with the quiet lines kept away from vdd, the
+       enables and mix_lo_top.
+     - Waits for the hand-drawn analog core. The bias layout of this release follows the
+       circuit's device changes only.
+   * - RR7
+     - medium
+     - RLCG sits 22.5 um from the centroid of RLCS, the PMOS master is half a pitch off centre,
+       the CG and FB copies sit 20.8 um from it, the balun mirror sits 60 um from its reference
+       with no dummies, and the CG replica's finger is 3.6 um against 6 um in the CG device.
+     - RLCG in the middle of the load row with RLCS split around it, the master in the middle
+       of its row, unit fingers in every replica, and dummies beside every matched device.
+     - Waits for the hand-drawn analog core (rows balun_gain_mismatch and psrr_mismatch on the
+       extracted core will cover it).
+   * - RR8
+     - low
+     - Long straight resistors set the block sizes, the CS gate runs 59 um beside vb_fb, no
+       guard ring surrounds the RF devices, and no antenna rule is checked.
+     - Fold the resistors into units, ring the CG, CS and FB devices, and run the kit's antenna
+       check as a project check.
+     - Waits for the hand-drawn analog core.
+   * - RR9
+     - medium
+     - In a fresh clone ``make conversion`` stopped because the drawn blocks were not built, and
+       the set-up line needed a system Python that accepts pip installs.
+     - The Makefile builds build/venv from requirements.txt, the gm/ID tables and the layouts
+       when they are missing, and puts the venv first on PATH for signoff's posts.
+     - ``make conversion`` run in a fresh clone with an empty HOME and a PATH without the venv
+       (9 min 36 s, gain_hg_db 18.78 dB at tt on the commit before this change's circuit), and
+       ``.ci/run``, which calls ``make check``.
+   * - QR1
+     - high
+     - Each half mixer of the quadrature receiver drives 840 ohm loads against 5 kohm a side of
+       IF load, so a path gives 0.66 dB less than ``orobal`` at fixed gm/ID.
+     - A path is budgeted within 0.2 dB of ``orobal`` at every corner, with each half HG pair
+       near gm/ID 7.6 at the same load drop.
+     - Waits for the quadrature receiver (a project row on HG gain a path).
+   * - QR2
+     - high
+     - Two IFs fail supply rejection independently and half-size pairs spread more, so 30 fresh
+       seeds all hold 35 dB with a chance near 0.15.
+     - 38 dB at the worst of 30 seeds over both IFs, each pair half drawn as four instances,
+       and the worst IF and seed named in the log.
+     - Waits for the quadrature receiver (a project rejection row at 30 seeds).
+   * - QR3
+     - medium
+     - Path gm differs with a sigma near 2%, so the worst of 30 seeds has about 0.39 dB of gain
+       error and a 0.15 dB budget cannot be met.
+     - Budget 0.3 dB and 1.4 degrees at the worst seed with split pairs (33.5 dB of image
+       rejection), and the I/Q skew printed in ps.
+     - Waits for the quadrature receiver (a project image-rejection row at 30 seeds).
+   * - QR4
+     - medium
+     - Rail-to-rail LO buffers step the AC-coupled gates by 1.06 V at 1.32 V. A buffer resting
+       low puts a gate at 1.72 V on its first edge after enable, and a short gate time constant
+       lets it peak at 1.67 V at the lowest LO.
+     - Buffer outputs rest high in power-down, a gate time constant of at least 7 ns, turn-on
+       with the 2 x LO running at both band ends, and division shown from 0.76 GHz.
+     - Waits for the quadrature receiver (device-voltage rows of both turn-on runs and the
+       division row).
+   * - QR5
+     - medium
+     - The quadrature plan counted 25 CPU minutes from the first plan's estimate, against about
+       50 from measured times, and a divider start-up with the LO running through a full ramp
+       would take hours.
+     - Count from measured times, run ``conversion_iq`` in HG only in CI, and run divider
+       start-up on the divider deck with a 100 ns ramp.
+     - Waits for the quadrature receiver (CI time in the README).

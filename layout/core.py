@@ -273,19 +273,24 @@ def bias(library):
 
     # DEVICE TABLE
     # MOS rows as (PCell, drain, gate, source). Every PMOS mirror unit is one w=16u ng=2 PCell, so
-    # the two mixer lines take two units each, and the units alternate about the master xmp0.
-    def unit(drain):
-        return ("punit", drain, "pmir", "vdd")
+    # the two mixer lines take two units each. The mixer units hang on pmir and the LNA units on
+    # pmir_lna, and all of them alternate about the two masters xmp0 and xlna_mp.
+    def unit(drain, gate="pmir_lna"):
+        return ("punit", drain, gate, "vdd")
 
     p_dummy = ("punit", "vdd", "vdd", "vdd")
-    mirror = [unit("lna_cs_sw"), unit("mix_hg_sw"), unit("lna_cs_sw"), unit("mix_lg_sw"),
+    mirror = [unit("lna_cs_sw"), p_dummy, unit("lna_cs_sw"), p_dummy,
               unit("lna_cs_sw"), unit("lna_cg_sw"), unit("lna_cs_sw"),
-              ("punit", "pmir", "pmir", "vdd"),
-              unit("lna_cs_sw"), unit("lna_fb_sw"), unit("lna_cs_sw"), unit("mix_lg_sw"),
-              unit("lna_cs_sw"), unit("mix_hg_sw"), unit("lna_cs_sw"), unit("lna_cs_sw")]
+              ("punit", "pmir", "pmir", "vdd"),                      # xmp0
+              ("punit", "pmir_lna", "pmir_lna", "vdd"),              # xlna_mp
+              unit("lna_cs_sw"), unit("lna_fb_sw"), unit("lna_cs_sw"), p_dummy,
+              unit("lna_cs_sw"), p_dummy, unit("lna_cs_sw"), unit("lna_cs_sw")]
     pmos_row = ([p_dummy] + mirror + [p_dummy,
                 ("psw1", "pmir", "hg_en", "pu"),                     # xpu_hg
                 ("psw1", "pu", "lg_en", "vdd"),                      # xpu_lg
+                ("psw1", "pmir_lna", "hg_en", "vdd"),                # xlna_pu
+                ("psw8", "lna_div", "hg_enb", "vdd"),                # xlna_div_sw
+                ("pweak", "lna_start", "hg_enb", "vdd"),             # xlna_start_pu
                 ("psw16", "lna_cg_ref", "hg_enb", "lna_cg_sw"),      # xlna_cg_sw
                 ("psw4", "lna_fb_ref", "hg_enb", "lna_fb_sw"),       # xlna_fb_sw
                 ("pcs_sw", "vb_cs", "hg_enb", "lna_cs_sw"),          # xlna_cs_sw
@@ -293,6 +298,11 @@ def bias(library):
                 ("psw16", "mix_lg_ref", "lg_enb", "mix_lg_sw"),      # xmix_lg_sw
                 ("psw4", "mix_lo_top", "hg_enb", "vdd"),             # xmix_lo_on1
                 ("psw4", "mix_lo_top", "lg_enb", "vdd"),             # xmix_lo_on2
+                ("prt_unit", "mix_rt_mc", "pmir", "vdd"),            # xmix_rt_mir
+                ("prt_unit", "mix_rt_g", "pmir", "mix_rt_mc"),       # xmix_rt_mc
+                ("plong", "mix_hg_sw", "mix_rt_d", "vdd"),           # xmix_hg_mir
+                ("plong", "mix_rt_d", "mix_rt_d", "vdd"),            # xmix_rt_pd
+                ("plong", "mix_lg_sw", "mix_rt_d", "vdd"),           # xmix_lg_mir
                 ("pbal_rep", "vb_bal", "vb_bal", "vdd"),             # xbal_rep
                 ("psw1", "vb_bal", "lg_en", "vdd")])                 # xbal_pu
 
@@ -303,6 +313,10 @@ def bias(library):
                 ("nmn0", "vss", "vss", "vss"), "ptap",
                 ("nsw2", "vss", "vss", "vss"),
                 ("ncg_rep", "lna_cg_ref", "lna_cg_ref", "lna_cg_src"),  # xlna_cg_rep
+                ("nin_rep", "pmir_lna", "vb_cg", "lna_in_src"), "ptap",  # xlna_in_rep
+                ("nstart", "pmir_lna", "lna_start", "vss"),          # xlna_start
+                ("nsw1", "lna_start", "vb_cg", "vss"),               # xlna_start_sense
+                ("nsw1", "lna_start", "hg_enb", "vss"), "ptap",      # xlna_start_off
                 ("nfb_rep", "lna_fb_ref", "lna_fb_ref", "vss"),      # xlna_fb_rep
                 ("ncs_rep", "vb_cs", "vb_cs", "vss"), "ptap",        # xlna_cs_rep
                 ("nsw2", "mix_hg_x", "mix_hg_ref", "vss"),           # xmix_hg_rep
@@ -324,23 +338,31 @@ def bias(library):
                 ("nlo_sw", "vb_lo", "vb_lo", "mix_lo_foot"),         # xmix_lo_sw
                 ("nlo_off", "mix_lo_gnd", "hg_en", "vss"),           # xmix_lo_off1
                 ("nlo_off", "mix_lo_gnd", "lg_en", "vss"), "ptap",   # xmix_lo_off2
-                ("nbal_sw", "vb_bal", "lg_en", "bal_sw")]            # xbal_sw
+                ("nbal_sw", "vb_bal", "lg_en", "bal_sw"), "ptap",    # xbal_sw
+                ("nrt_dio", "mix_rt_g", "mix_rt_g", "mix_rt_p"),     # xmix_rt_dio
+                ("nrt_fol", "mix_rt_d", "mix_rt_g", "mix_rt_s")]     # xmix_rt_fol
 
-    resistors = [("rcg_rs", "lna_cg_src", "vss"),                    # xlna_cg_rs
+    resistors = [("rdiv_lo", "lna_cg_src", "vss"),                   # xlna_div_lo
                  ("rfoot", "mix_lo_foot", "mix_lo_gnd"),             # xmix_lo_foot
+                 ("rin", "lna_in_src", "vss"),                       # xlna_in_rs
+                 ("rdiv_hi", "lna_div", "lna_cg_src"),               # xlna_div_hi
                  ("r95", "lna_cg_ref", "vb_cg"),                     # xlna_cg_rf
                  ("r95", "lna_fb_ref", "vb_fb"),                     # xlna_fb_rf
-                 ("r95", "mix_hg_ref", "vb_mhg"),                    # xmix_hg_rf
-                 ("r95", "mix_lg_ref", "vb_mlg"),                    # xmix_lg_rf
+                 ("r47", "mix_hg_ref", "vb_mhg"),                    # xmix_hg_rf
+                 ("r47", "mix_lg_ref", "vb_mlg"),                    # xmix_lg_rf
+                 ("rrt_p", "mix_rt_p", "vss"),                       # xmix_rt_rp
+                 ("rrt_s", "mix_rt_s", "vss"),                       # xmix_rt_rs
                  ("r190", "vdd", "vb_lo"),                           # xmix_lo_park_hi
                  ("r190", "vb_lo", "vss"),                           # xmix_lo_park_lo
                  ("rload", "mix_lo_top", "vb_lo")]                   # xmix_lo_load
 
     # Every bottom plate (Metal5) sits on vss or vdd, where its capacitance to substrate is supply
     # decoupling and loads no bias line.
-    capacitors = [("c10", "nmir", "vss"), ("c10", "pmir", "vdd"), ("c10", "vb_bal", "vdd"),
+    capacitors = [("c10", "nmir", "vss"), ("c10", "pmir", "vdd"), ("c10", "pmir_lna", "vdd"),
+                  ("c10", "vb_bal", "vdd"),
                   ("c20", "vb_cg", "vss"), ("c20", "vb_cs", "vss"), ("c36", "vb_fb", "vss"),
-                  ("c36", "vb_mhg", "vss"), ("c36", "vb_mlg", "vss"), ("c30", "vb_lo", "vss")]
+                  ("c10", "mix_rt_d", "vdd"),
+                  ("c51", "vb_mhg", "vss"), ("c51", "vb_mlg", "vss"), ("c30", "vb_lo", "vss")]
 
     def drop(drops, net, x, y, layer, bottom_pad=True):
         if layer in ("Metal1", "Metal2"):
@@ -440,8 +462,8 @@ def bias(library):
     # A net seen in two bands, or a port, gets a vertical Metal5 trunk right of every band. Nets
     # that follow vdd in some mode (noisy) and the quiet bias nets lie on either side of a vss track
     # and trunk, because a noisy track beside a bias line put up to 40 fF of supply ripple on it.
-    noisy = ["vdd", "pmir", "vb_bal", "pu", "mix_lo_top", "vb_lo", "mix_lo_foot", "hg_en", "hg_enb",
-             "lg_en", "lg_enb"]
+    noisy = ["vdd", "pmir", "pmir_lna", "mix_rt_d", "mix_rt_mc", "lna_div", "lna_start", "vb_bal",
+             "pu", "mix_lo_top", "vb_lo", "mix_lo_foot", "hg_en", "hg_enb", "lg_en", "lg_enb"]
 
     def group(net):
         return (noisy.index(net), net) if net in noisy else (len(noisy) + (net != "vss"), net)
@@ -503,26 +525,28 @@ def lna(library):
     top = library.new_cell("lna")
 
     # LOAD AND COUPLING ARRAY
-    # Seventeen identical rppd units in one row with a dummy at each end, on a 5 um pitch.
-    # From the left: dummy, r1p4 to r1p1, rlcg, rlcs6 to rlcs8, rlcs1 to rlcs5, r1n1 to r1n4, dummy.
+    # Twenty-one identical rppd units in one row with a dummy at each end, on a 5 um pitch. From
+    # the left: dummy, r1p6 to r1p1, rlcg, rlcs6 to rlcs8, rlcs1 to rlcs5, r1n1 to r1n6, dummy.
+    # Indices run from -2, so the units from r1p4 to r1n4 keep their places.
     pitch, low_y, high_y = 5.0, -0.28, 6.88
-    units = [place(library, top, "lna_unit", (pitch * index, 0)) for index in range(19)]
-    column = [centre(unit.boxes("Metal1", PIN)[0])[0] for unit in units]
+    units = {index: place(library, top, "lna_unit", (pitch * index, 0)) for index in range(-2, 21)}
+    column = {index: centre(unit.boxes("Metal1", PIN)[0])[0] for index, unit in units.items()}
 
     def join(first, second, y):
         wire(top, "Metal1", [(column[first], y), (column[second], y)], 0.3)
 
-    for first, second, y in ((0, 1, high_y), (1, 2, low_y), (2, 3, high_y), (3, 4, low_y), (6, 7, high_y),
-                             (7, 8, low_y), (14, 15, low_y), (15, 16, high_y), (16, 17, low_y), (17, 18, high_y)):
+    for first, second, y in ((-2, -1, high_y), (-1, 0, low_y), (0, 1, high_y), (1, 2, low_y), (2, 3, high_y),
+                             (3, 4, low_y), (6, 7, high_y), (7, 8, low_y), (14, 15, low_y), (15, 16, high_y),
+                             (16, 17, low_y), (17, 18, high_y), (18, 19, low_y), (19, 20, high_y)):
         join(first, second, y)
     join(8, 13, high_y)
     # Each dummy has both ends and its body on vss, so LVS drops it as a shorted device
-    for index, side in ((0, -0.8), (18, pitch * 18 + 3.8)):
+    for index, side in ((-2, pitch * -2 - 0.8), (20, pitch * 20 + 3.8)):
         wire(top, "Metal1", [(column[index], high_y), (side, high_y), (side, low_y), (column[index], low_y)], 0.3)
 
     # CORE DEVICES
     # CG, FB and CS sit in one row right over their loads, so the two drain wires stay short.
-    cg = place(library, top, "lna_xcg", (24, 11))
+    cg = place(library, top, "lna_xcg", (22.7, 11))
     fb = place(library, top, "lna_xfb", (15, 14))
     place(library, top, "lna_tap_fb", (13, 13.5))
     tap_sw = place(library, top, "lna_tap_sw", (37.7, 13.3))
@@ -539,15 +563,15 @@ def lna(library):
     place(library, top, "lna_xcgc", (0, 24))
     place(library, top, "lna_xcgt", (19.5, -21))
     place(library, top, "lna_xccsd", (46, -24))
-    place(library, top, "lna_xc1", (-30, -12))
-    place(library, top, "lna_xc1", (101, -12))
+    place(library, top, "lna_xc1", (-40, -12))
+    place(library, top, "lna_xc1", (111, -12))
     place(library, top, "lna_xcfb", (-30, 16))
     place(library, top, "lna_xcfb", (114.6, 16))
     rfb = place(library, top, "lna_xrfb", (-19, 16))
     rfbd = place(library, top, "lna_xrfb", (112, 16))
     rcs = place(library, top, "lna_xrcs", (-25, 86), rotation=-90)
 
-    g = mos(top, cg, drain_low=True, gate_reach=23)
+    g = mos(top, cg, drain_low=True, gate_reach=21.7)
     s = mos(top, cs, drain_low=True, gate_reach=44.5)
     w = mos(top, rpsw, drain_low=True, gate_reach=42.5)
     f = mos(top, fb, drain_low=True, gate_reach=19.7, draw_bars=False)
@@ -595,7 +619,7 @@ def lna(library):
     via_stack(top, cgd_x, high_y, "Metal1", "Metal3", columns=6, bottom_pad=False)
     wire(top, "Metal3", [(cgd_x, drain_y), (cgd_x, high_y)], 0.5)
     via_stack(top, cgd_x, 8.5, "Metal3", "TopMetal1")
-    wire(top, "TopMetal1", [(cgd_x, 8.5), (-10, 8.5)], 1.64)
+    wire(top, "TopMetal1", [(cgd_x, 8.5), (-20, 8.5)], 1.64)
 
     # CSD: CS DRAIN, RLCS, CCSD AND C1N
     drain_y = centre(s["drain"])[1]
@@ -604,10 +628,10 @@ def lna(library):
         via_stack(top, x, high_y, "Metal1", "Metal3", columns=2, bottom_pad=False)
         wire(top, "Metal3", [(x, drain_y), (x, high_y)], 0.5)
     via_stack(top, 53, 8.5, "Metal3", "TopMetal1")
-    wire(top, "TopMetal1", [(103, 8.5), (53, 8.5), (53, -12)], 1.64)
+    wire(top, "TopMetal1", [(113, 8.5), (53, 8.5), (53, -12)], 1.64)
 
     # OUTP AND OUTN: COUPLING CAPACITORS, FIRST RESISTORS, FB COUPLERS
-    for index, plate_x, riser_x, name in ((4, -8, -26, "outp"), (14, 102, 119, "outn")):
+    for index, plate_x, riser_x, name in ((4, -18, -26, "outp"), (14, 112, 119, "outn")):
         x = column[index]
         via_stack(top, x, high_y, "Metal1", "Metal2", columns=6, bottom_pad=False)
         via_stack(top, x, high_y, "Metal2", "Metal5")
@@ -635,13 +659,15 @@ def lna(library):
     pin(top, "Metal3", (49, 79.75, 51, 80.25), "vb_fb")
 
     # VB_CG: CG GATE, GATE DECAP AND SUPPLY COUPLER
+    # The gate stack sits left of the wider CG device, and the Metal4 line jogs back to x = 23
+    # to pass the outp stack at column 4
     gate_y = g["gate_y"]
-    via_stack(top, 23, gate_y, "Metal1", "TopMetal1")
-    wire(top, "TopMetal1", [(23, gate_y), (23, 26)], 1.64)
-    wire(top, "Metal4", [(23, gate_y), (23, -10)], 0.5)
+    via_stack(top, 21.7, gate_y, "Metal1", "TopMetal1")
+    wire(top, "TopMetal1", [(21.7, gate_y), (21.7, 26)], 1.64)
+    wire(top, "Metal4", [(21.7, gate_y), (23, gate_y), (23, -10)], 0.5)
     via_stack(top, 23, -10, "Metal4", "TopMetal1")
     wire(top, "TopMetal1", [(23, -10), (23, -15)], 1.64)
-    pin(top, "Metal3", (22.805, gate_y - 0.195, 23.195, gate_y + 0.195), "vb_cg")
+    pin(top, "Metal3", (21.505, gate_y - 0.195, 21.895, gate_y + 0.195), "vb_cg")
 
     # CSG: CS GATE, COUPLING CAPACITOR AND RCS
     via_stack(top, 44.5, s["gate_y"], "Metal1", "Metal5")
@@ -667,9 +693,9 @@ def lna(library):
     pin(top, "Metal2", (44, low_y - 0.195, 46, low_y + 0.195), "vdd")
 
     # VSS: ARRAY ENDS, SOURCES, TAPS AND DECAP BOTTOM PLATES
-    for index in (0, 18):
+    for index in (-2, 20):
         via_stack(top, column[index], low_y, "Metal1", "Metal3", columns=6, bottom_pad=False)
-    wire(top, "Metal3", [(column[0], low_y), (column[0], -3.5), (column[18], -3.5), (column[18], low_y)], 0.5)
+    wire(top, "Metal3", [(column[-2], low_y), (column[-2], -3.5), (column[20], -3.5), (column[20], low_y)], 0.5)
     pin(top, "Metal3", (30, -3.75, 32, -3.25), "vss")
 
     via_stack(top, 13.5, 14.5, "Metal1", "Metal3", columns=2, rows=2, bottom_pad=False)

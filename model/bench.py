@@ -30,10 +30,14 @@ PAD_CAPACITANCE = 300e-15
 IF_LOAD_RESISTANCE = 10e3
 IF_LOAD_CAPACITANCE = 0.5e-12          # 1 pF a side, seen differentially
 COMPARISON_DBM = (-40.0, -22.0)
+FIT_DBM = (-30.0, -16.0)
+CALIBRATION_DBM = -40.0
+LINEAR_KNEE = 1.0                      # volts at rfin, far above any level the bench drives
 
 # Block runs, in the order that the decks write them
-SPLITS = (0.0, 0.05, 0.1, 0.15, 0.2, 0.3, 0.45, 0.966)
-LEVELS_DBM = {"hg": (-40, -30, -25, -20, -15), "lg": (-30, -20, -15, -10, -5)}
+# The widest gate split is the corner's own held swing, which small.sp reads from the LO coupling.
+SPLIT_COUNT = 8
+LEVELS_DBM = {"lg": (-30, -20, -15, -10, -5)}
 LEVEL_STOP = 6e-9
 LEVEL_PERIODS = 7
 SWEEP_DBM = (-40, -30, -26, -24, -22, -20, -18, -16, -14, -12, -10, -8, -6, -4, -2, 0, 2, 4)
@@ -78,7 +82,7 @@ def simulate(folder, deck, expected_plots):
     return Run(folder, deck, expected_plots).finish()
 
 
-def comparison_run(folder, level):
+def conversion_run(folder, level):
     """The transistor conversion deck at one level, in a folder of its own beside the netlist."""
     own = folder / f"conversion_{-level:.0f}dbm"
     own.mkdir(exist_ok=True)
@@ -117,7 +121,7 @@ def noise_figure_db(density):
 
 def read_small(plots):
     """Input admittance, transfer, steering, LO coupling, IF impedance and noise, a mode each."""
-    per_mode = 2 + 3 * len(SPLITS)
+    per_mode = 2 + 3 * SPLIT_COUNT
     if len(plots) != per_mode * len(MODES):
         raise BenchError(f"small-signal runs hold {len(plots)} plots")
     result = {}
@@ -132,12 +136,13 @@ def read_small(plots):
         lo_current = (point(lo, "v(lop_drive)", LO_FREQUENCY) - lop) / 50.0
         clo = (lo_current / lop).imag / omega_lo
 
-        currents, impedances = [], []
-        for step in range(len(SPLITS)):
+        splits, currents, impedances = [], [], []
+        for step in range(SPLIT_COUNT):
             operating, transfer, impedance = block[1 + 3 * step:4 + 3 * step]
             expect(operating, "Operating")
             expect(transfer, "AC")
             expect(impedance, "AC")
+            splits.append((point(operating, "v(xdut.xmixer.glop)") - point(operating, "v(xdut.xmixer.glon)")).real)
             if_rf = point(transfer, "v(ifp)", RF_FREQUENCY) - point(transfer, "v(ifn)", RF_FREQUENCY)
             z_rf = point(impedance, "v(ifp)", RF_FREQUENCY) - point(impedance, "v(ifn)", RF_FREQUENCY)
             currents.append(abs(if_rf / z_rf))
@@ -167,7 +172,7 @@ def read_small(plots):
                 raise BenchError(f"{mode}: {name} of {value} is not a physical value")
         result[mode] = {
             "gin": admittance.real, "cin": max(admittance.imag / omega, 0.0),
-            "transfer": abs(rfin), "gm": currents[-1] / abs(rfin), "steered": currents,
+            "transfer": abs(rfin), "gm": currents[-1] / abs(rfin), "splits": splits, "steered": currents,
             "lo_gain": abs(gate / pin), "clo": max(clo, 0.0),
             "rout": rout, "cout": max(cout, 0.0), "z_rf": abs(z_rf), "vcm": common, "nf_db": nf_db,
         }
@@ -177,14 +182,14 @@ def read_small(plots):
 # COMPRESSION
 
 def read_levels(plots, small):
-    """Input and IF short-circuit current fundamentals at each level, LO held."""
+    """Input and IF short-circuit current fundamentals at each level, LO held (LG alone)."""
     count = sum(len(levels) for levels in LEVELS_DBM.values())
     if len(plots) != count:
         raise BenchError(f"level runs hold {len(plots)} plots where {count} were expected")
     window = (LEVEL_STOP - LEVEL_PERIODS / RF_FREQUENCY, LEVEL_STOP)
     result = {}
     position = 0
-    for mode in MODES:
+    for mode in LEVELS_DBM:
         inputs, currents = [], []
         for _ in LEVELS_DBM[mode]:
             plot = plots[position]
@@ -201,13 +206,19 @@ def read_levels(plots, small):
 # MODEL CARDS
 
 def parameters(small, levels, misfits):
-    """Model cards of both modes, and each fit's largest miss (dB of gain, share of current)."""
+    """Model cards of both modes, and each fit's largest miss (dB of gain, share of current).
+
+    The HG card leaves the pair linear at its held-LO gm until fit_running sets gm and i_knee.
+    """
     cards = {}
     for mode in MODES:
         block = small[mode]
-        inputs, currents = levels[mode]
-        gm, knee, compression_misfit = fit.fit_compression(inputs, currents)
-        steer, steer_misfit = fit.fit_steering(SPLITS, block["steered"])
+        if mode in levels:
+            inputs, currents = levels[mode]
+            gm, knee, compression_misfit = fit.fit_compression(inputs, currents)
+        else:
+            gm, knee, compression_misfit = block["gm"], LINEAR_KNEE * block["gm"], 0.0
+        steer, steer_misfit = fit.fit_steering(block["splits"], block["steered"])
         misfits[mode] = (compression_misfit, steer_misfit)
         cards[mode] = {
             "gin": block["gin"], "cin": block["cin"],
@@ -219,6 +230,20 @@ def parameters(small, levels, misfits):
             "rout": block["rout"], "cout": block["cout"], "vcm": block["vcm"],
         }
     return cards
+
+
+def running_fit(cards, gains, calibration, misfits):
+    """HG gm and i_knee from the running-LO transistor gains at FIT_DBM, in place.
+
+    Returns the dB by which the held-LO gm reads above the running LO's.
+    """
+    card = cards["hg"]
+    calibration_db, transfer = calibration
+    gm, knee, misfit = fit.fit_running(FIT_DBM, gains, transfer, card["gm"], calibration_db)
+    held = card["gm"]
+    card["gm"], card["i_knee"] = gm, knee
+    misfits["hg"] = (misfit, misfits["hg"][1])
+    return 20 * math.log10(held / gm)
 
 
 def write_cards(cards, path, corner):
@@ -241,6 +266,17 @@ def conversion_gain_db(amplitude, available_dbm):
 
 
 BEHAVIOUR_PLOTS = len(SWEEP_DBM) + len(TWO_TONE_SWEEP_DBM) + 1
+
+
+def read_calibration(plots):
+    """HG model gain at CALIBRATION_DBM with the held-LO card, and its rfin amplitude per volt of EMF."""
+    if len(plots) != 1:
+        raise BenchError(f"calibration run holds {len(plots)} plots where one was expected")
+    plot = plots[0]
+    expect(plot, "Transient")
+    gain = conversion_gain_db(if_amplitude(plot, "hg", IF_FREQUENCY, IF_WINDOW), CALIBRATION_DBM)
+    rfin = abs(spectrum.tone(plot.scale.real, plot["v(rfin_hg)"], RF_FREQUENCY, *IF_WINDOW))
+    return gain, rfin / fit.emf_amplitude(CALIBRATION_DBM)
 
 
 def read_behaviour(plots):
@@ -268,11 +304,11 @@ def read_behaviour(plots):
     return {mode: np.array(values) for mode, values in gains.items()}, two_tone, nf_db
 
 
-def read_conversion(plots):
-    if len(plots) != len(COMPARISON_DBM):
-        raise BenchError(f"transistor conversion runs hold {len(plots)} plots")
+def read_conversion(plots, levels):
+    if len(plots) != len(levels):
+        raise BenchError(f"transistor conversion runs hold {len(plots)} plots where {len(levels)} were expected")
     gains = []
-    for plot, level in zip(plots, COMPARISON_DBM):
+    for plot, level in zip(plots, levels):
         expect(plot, "Transient")
         output = plot["v(ifp)"] - plot["v(ifn)"]
         amplitude = abs(spectrum.tone(plot.scale.real, output, IF_FREQUENCY, *IF_WINDOW))
@@ -292,24 +328,29 @@ def run(folder, corner):
         raise BenchError("SPICE_USERINIT_DIR is unset, so ngspice would run without the kit's models")
 
     # The transistor runs share no result, so they run side by side, one ngspice thread each.
-    comparisons = [comparison_run(folder, level) for level in COMPARISON_DBM]
-    small_run = Run(folder, "small.sp", 2 * (2 + 3 * len(SPLITS)))
+    fits = [conversion_run(folder, level) for level in FIT_DBM]
+    comparisons = [conversion_run(folder, level) for level in COMPARISON_DBM]
+    small_run = Run(folder, "small.sp", 2 * (2 + 3 * SPLIT_COUNT))
     levels_run = Run(folder, "levels.sp", sum(map(len, LEVELS_DBM.values())))
     try:
         small = read_small(small_run.finish())
         levels = read_levels(levels_run.finish(), small)
+        misfits = {}
+        cards = parameters(small, levels, misfits)
+        write_cards(cards, folder / "calibration_cards.spice", corner)
+        shutil.copy(OSDI, folder / "orobal.osdi")
+        calibration = read_calibration(simulate(folder, "calibration.sp", 1))
+        fit_gains = read_conversion([plot for run in fits for plot in run.finish()], FIT_DBM)
     except Exception:
-        for run in (small_run, levels_run, *comparisons):
+        for run in (small_run, levels_run, *fits, *comparisons):
             run.process.kill()
         raise
-    misfits = {}
-    cards = parameters(small, levels, misfits)
+    held_excess_db = running_fit(cards, fit_gains, calibration, misfits)
     write_cards(cards, folder / "model_cards.spice", corner)
-    shutil.copy(OSDI, folder / "orobal.osdi")
     gains, two_tone, nf_model = read_behaviour(simulate(folder, "behaviour.sp", BEHAVIOUR_PLOTS))
-    transistor = read_conversion([plot for run in comparisons for plot in run.finish()])
+    transistor = read_conversion([plot for run in comparisons for plot in run.finish()], COMPARISON_DBM)
 
-    model_at = {level: float(np.interp(level, SWEEP_DBM, gains["hg"])) for level in COMPARISON_DBM}
+    model_at = {level: float(np.interp(level, SWEEP_DBM, gains["hg"])) for level in (*COMPARISON_DBM, *FIT_DBM)}
     figures = {
         "iip3_hg_dbm": fit.iip3_dbm(TWO_TONE_DBM, *two_tone[TWO_TONE_DBM]),
         "p1db_lg_dbm": fit.p1db_dbm(SWEEP_DBM, gains["lg"]),
@@ -322,6 +363,8 @@ def run(folder, corner):
         "p1db_hg_dbm": fit.p1db_dbm(SWEEP_DBM, gains["hg"]),
         "nf_lna_db": small["hg"]["nf_db"],
         "nf_model_db": nf_model,
+        "held_lo_gain_excess_db": held_excess_db,
+        "fit_running_miss_db": fit.largest_miss([model_at[level] for level in FIT_DBM], fit_gains),
         "fit_compression_miss_db": max(miss[0] for miss in misfits.values()),
         "fit_steering_miss": max(miss[1] for miss in misfits.values()),
     }

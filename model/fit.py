@@ -60,8 +60,8 @@ def fit_compression(amplitudes, outputs):
     """
     amplitudes = _checked("input amplitudes", amplitudes)
     outputs = _checked("output amplitudes", outputs, amplitudes.size)
-    if amplitudes.size < 3:
-        raise FitError("a compression fit needs at least three levels")
+    if amplitudes.size < 2:
+        raise FitError("a compression fit needs at least two levels")
     if np.any(np.diff(amplitudes) <= 0):
         raise FitError("input levels must rise")
     gains = outputs / amplitudes
@@ -79,6 +79,41 @@ def fit_compression(amplitudes, outputs):
     gm, knee = np.exp(result.x)
     worst_db = 20 / math.log(10) * float(np.max(np.abs(result.fun)))
     return float(gm), float(knee), worst_db
+
+
+def fit_running(levels_dbm, gains_db, transfer, reference_gm, reference_gain_db):
+    """gm and knee current that give the running-LO conversion gains of the transistors.
+
+    The model's conversion gain is 20 log10 of its fundamental current per volt at rfin, plus a
+    constant of the LO steering and the IF network. reference_gain_db is the model's gain at a
+    level too small to compress with gm = reference_gm, which fixes that constant. transfer is
+    |v(rfin)| per volt of source EMF, so each level's amplitude at rfin is transfer times its EMF.
+    """
+    levels = np.asarray(levels_dbm, dtype=float)
+    gains = np.asarray(gains_db, dtype=float)
+    if levels.ndim != 1 or levels.shape != gains.shape:
+        raise FitError("running-LO fit needs one gain a level")
+    if not np.all(np.isfinite(gains)) or not math.isfinite(reference_gain_db):
+        raise FitError(f"running-LO gains must be finite ({gains}, reference {reference_gain_db})")
+    if not (transfer > 0 and reference_gm > 0):
+        raise FitError("the input transfer and the reference gm must be positive")
+    if levels.size >= 2 and not gains[-1] < gains[0]:
+        raise FitError(f"the gain does not fall from {levels[0]:g} to {levels[-1]:g} dBm "
+                       f"({gains[0]:.3f} to {gains[-1]:.3f} dB), so no knee can be fitted")
+    amplitudes = transfer * np.array([emf_amplitude(level) for level in levels])
+    currents = reference_gm * amplitudes * 10 ** ((gains - reference_gain_db) / 20)
+    return fit_compression(amplitudes, currents)
+
+
+def largest_miss(model_db, transistor_db):
+    """Largest absolute difference between model and transistor gains taken level by level."""
+    model_db = np.asarray(model_db, dtype=float)
+    transistor_db = np.asarray(transistor_db, dtype=float)
+    if model_db.ndim != 1 or model_db.size == 0 or model_db.shape != transistor_db.shape:
+        raise FitError("model and transistor gains must pair up level by level")
+    if not (np.all(np.isfinite(model_db)) and np.all(np.isfinite(transistor_db))):
+        raise FitError("gains must be finite")
+    return float(np.max(np.abs(model_db - transistor_db)))
 
 
 def fit_steering(splits, currents):

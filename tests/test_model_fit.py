@@ -19,6 +19,16 @@ def test_tanh_recovered_from_synthetic_levels():
     assert misfit < 1e-4
 
 
+def test_tanh_recovered_from_two_levels():
+    gm, knee = 0.0172, 0.0031
+    amplitudes = np.array([7e-3, 3.5e-2])
+    found_gm, found_knee, _ = fit.fit_compression(amplitudes, fit.compressed(amplitudes, gm, knee))
+    assert found_gm == pytest.approx(gm, rel=1e-4)
+    assert found_knee == pytest.approx(knee, rel=1e-3)
+    with pytest.raises(fit.FitError):
+        fit.fit_compression([7e-3], [1.2e-4])
+
+
 def test_tanh_fundamental_at_known_drive():
     # fundamental of tanh(u sin t) per unit of u: 1 - u^2/4 for small u, 4/(pi u) for large u
     assert fit.tanh_fundamental(0.01) == pytest.approx(1 - 0.01 ** 2 / 4, rel=1e-6)
@@ -111,3 +121,50 @@ def test_noise_density_gives_back_the_figure():
 def test_noise_density_refuses_a_figure_below_the_pad():
     with pytest.raises(fit.FitError):
         fit.noise_density(0.01, 0.5, 300.0, 1.13)
+
+
+# RUNNING-LO FIT
+
+def _running_gains(levels, gm, knee, transfer, reference_gm, reference_gain_db):
+    amplitudes = transfer * np.array([fit.emf_amplitude(level) for level in levels])
+    currents = fit.compressed(amplitudes, gm, knee)
+    return reference_gain_db + 20 * np.log10(currents / amplitudes / reference_gm)
+
+
+def test_running_fit_recovers_gm_and_knee():
+    gm, knee, transfer = 0.0172, 0.0031, 0.47
+    gains = _running_gains([-30.0, -16.0], gm, knee, transfer, 0.0195, 19.15)
+    found_gm, found_knee, _ = fit.fit_running([-30.0, -16.0], gains, transfer, 0.0195, 19.15)
+    assert found_gm == pytest.approx(gm, rel=1e-4)
+    assert found_knee == pytest.approx(knee, rel=1e-3)
+
+
+def test_running_fit_intercept_follows_the_knee():
+    # a tanh has its input intercept at 2 i_knee / gm, so halving the knee costs 6 dB
+    transfer = 0.47
+    wide = _running_gains([-30.0, -16.0], 0.0172, 0.0031, transfer, 0.0172, 19.0)
+    narrow = _running_gains([-30.0, -16.0], 0.0172, 0.00155, transfer, 0.0172, 19.0)
+    knees = [fit.fit_running([-30.0, -16.0], gains, transfer, 0.0172, 19.0)[1] for gains in (wide, narrow)]
+    assert 20 * math.log10(knees[0] / knees[1]) == pytest.approx(6.02, abs=0.01)
+
+
+def test_running_fit_refuses_a_rising_gain_or_a_missing_level():
+    with pytest.raises(fit.FitError):
+        fit.fit_running([-30.0, -16.0], [18.0, 18.2], 0.47, 0.0172, 19.0)
+    with pytest.raises(fit.FitError):
+        fit.fit_running([-30.0, -16.0], [18.0], 0.47, 0.0172, 19.0)
+    with pytest.raises(fit.FitError):
+        fit.fit_running([-30.0, -16.0], [18.0, float("nan")], 0.47, 0.0172, 19.0)
+
+
+def test_largest_miss_in_either_order():
+    assert fit.largest_miss([19.0, 18.5], [18.9, 18.0]) == pytest.approx(0.5)
+    assert fit.largest_miss([18.5, 19.0], [18.0, 18.9]) == pytest.approx(0.5)
+    assert fit.largest_miss([18.0, 19.0], [18.3, 19.1]) == pytest.approx(0.3)
+
+
+def test_largest_miss_refuses_unpaired_gains():
+    with pytest.raises(fit.FitError):
+        fit.largest_miss([19.0, 18.5], [18.9])
+    with pytest.raises(fit.FitError):
+        fit.largest_miss([], [])

@@ -1,4 +1,4 @@
-Orobal model fit: pair compression at five input levels a mode, LO held
+Orobal model fit: LG pair compression at five input levels, LO held
 .include header.spice
 .include cells.spice
 .include blocks/orobal.spice
@@ -20,9 +20,9 @@ rpad rf_wire rfin 1.13
 cpad rfin 0 300f
 
 * LO PINS ON THEIR 50 OHM SOURCES
-vlop lop_drive 0 dc 0.5
+vlop lop_drive 0 dc 0.5 ac 0.5
 rlop lop_drive lop 50
-vlon lon_drive 0 dc 0.5
+vlon lon_drive 0 dc 0.5 ac 0.5 180
 rlon lon_drive lon 50
 
 * GATE FEEDS, ONE LO STATE
@@ -43,35 +43,39 @@ xdut rfin lop lon ifp ifn hg en iref vdd 0 orobal
 set num_threads=1
 set appendwrite
 shell rm -f levels.raw
-let lo_swing = 0.483
+alter vhg dc=0
 
-* HG at -40 -30 -25 -20 -15 dBm, LG at -30 -20 -15 -10 -5 dBm (EMF amplitudes)
-foreach hg_level 1 0
-  if $hg_level = 1
-    set amplitudes = ( 6.3246m 20m 35.566m 63.246m 112.47m )
-  else
-    alter vhg dc=0
-    set amplitudes = ( 20m 63.246m 112.47m 200m 355.66m )
-  end
+* held gate swing from this corner's LO coupling, with the feeds lifted off the gates
+* The running LO steps each pin by 1 V behind 50 ohm, and each gate follows by the coupling.
+alter rgate_p resistance = 1g
+alter rgate_n resistance = 1g
+ac lin 1 2.4g 2.4g
+let coupling = mag(v(xdut.xmixer.glop) - v(xdut.xmixer.glon)) / mag(v(lop_drive) - v(lon_drive))
+let lo_swing = 0.5 * coupling
+echo "LO coupling $&coupling, held gate swing $&lo_swing V a side"
+set lo_swing = "$&lo_swing"
+destroy all
+alter rgate_p resistance = 100
+alter rgate_n resistance = 100
 
-  set bias = 0.8
-  repeat 3
-    let high = $bias + lo_swing
-    let low = $bias - lo_swing
-    alter vgate_p dc = $&high
-    alter vgate_n dc = $&low
-    op
-    let bias = v(xdut.vb_lo)
-    set bias = "$&bias"
-    destroy all
-  end
+set bias = 0.8
+repeat 3
+  let high = $bias + $lo_swing
+  let low = $bias - $lo_swing
+  alter vgate_p dc = $&high
+  alter vgate_n dc = $&low
+  op
+  let bias = v(xdut.vb_lo)
+  set bias = "$&bias"
+  destroy all
+end
 
-  foreach amplitude $amplitudes
-    alter @vrf[sin] = [ 0 $amplitude 2.42g ]
-    tran 4p 6n 0 4p
-    write levels.raw v(ifp) v(ifn) v(rfin)
-    destroy all
-  end
+* -30 -20 -15 -10 -5 dBm (EMF amplitudes)
+foreach amplitude 20m 63.246m 112.47m 200m 355.66m
+  alter @vrf[sin] = [ 0 $amplitude 2.42g ]
+  tran 4p 6n 0 4p
+  write levels.raw v(ifp) v(ifn) v(rfin)
+  destroy all
 end
 .endc
 .end

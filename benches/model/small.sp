@@ -45,7 +45,6 @@ xdut rfin lop lon ifp ifn hg en iref vdd 0 orobal
 set num_threads=1
 set appendwrite
 shell rm -f small.raw
-let lo_swing = 0.483
 
 * HG, THEN LG
 foreach hg_level 1 0
@@ -71,12 +70,19 @@ foreach hg_level 1 0
   alter @vlon[acphase] = 180
   ac lin 1 2.4g 2.4g
   write small.raw v(lop) v(lon) v(lop_drive) v(lon_drive) v(xdut.xmixer.glop) v(xdut.xmixer.glon)
+
+  * The widest split is this corner's held gate difference. The running LO steps each pin by
+  * 1 V behind 50 ohm, and the gates follow by the coupling read above.
+  let widest = mag(v(xdut.xmixer.glop) - v(xdut.xmixer.glon)) / mag(v(lop_drive) - v(lon_drive))
+  let lo_swing = 0.5 * widest
+  echo "hg $hg_level: LO coupling $&widest, held gate swing $&lo_swing V a side"
+  set widest = "$&widest"
   destroy all
   alter @vlop[acmag] = 0
   alter @vlon[acmag] = 0
 
   * steering: RF transfer and IF impedance at each gate difference
-  foreach split 0 0.05 0.1 0.15 0.2 0.3 0.45 0.966
+  foreach split 0 0.05 0.1 0.15 0.2 0.3 0.45 $widest
     let high = $bias + $split/2
     let low = $bias - $split/2
     alter vgate_p dc = $&high

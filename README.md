@@ -197,11 +197,10 @@ decodes lg_en from hg alone, and the reset test counts its unknowns.
 
 ## Use
 
-Set up, then run the main bench at the typical corner (it prints `gain_hg_db`, `power_mw`,
-`gain_lg_db` and the IF common mode of each mode):
+Run the main bench at the typical corner (it prints `gain_hg_db`, `power_mw`, `gain_lg_db` and
+the IF common mode of each mode):
 
 ```
-pip install -r requirements.txt && make gmid
 make conversion
 ```
 
@@ -212,6 +211,11 @@ every configuration in signoff/):
 make check
 ```
 
+Each command makes what it needs when it is missing: a Python venv in build/venv from
+requirements.txt (the system Python may refuse pip installs), the gm/ID tables and the drawn
+layouts. The venv's bin leads PATH inside make, because signoff runs the benches' Python posts
+as `python3`. PDK_ROOT defaults to /opt/pdk. Add `CORNER=ss_hot_highr` to run another corner.
+
 Runs outside CI, each of which records its result in the repository:
 
 | Target | What it runs | Record |
@@ -220,7 +224,8 @@ Runs outside CI, each of which records its result in the repository:
 | `make curves` | conversion gain against RF frequency at tt, S11, noise figure and supply rejection against frequency at every corner, the model's curves at tt | doc/curves/*.csv |
 | `make plots` | the datasheet's curves from doc/curves/ | doc/curve_*.png |
 | `make psrr-lo` | supply rejection with the LO running at tt (stretch row psrr_lo_running) | doc/curves/psrr_lo_running.csv |
-| `make two-tone` | the transistors' HG two-tone intercept | doc/records/two_tone.txt |
+| `make two-tone CORNER=tt` | the transistors' HG two-tone intercept at one corner | doc/records/two_tone_CORNER.txt |
+| `make psrr-seeds` | supply rejection over 300 mismatch seeds at tt | doc/records/psrr_seeds.txt |
 | `make startup-lo` | LG start-up with the LO running | doc/records/startup_lo.txt |
 | `make flow` | the decoder's OpenROAD flow alone | build/flow/ |
 | `make layout-png` | the layout PNGs | doc/layout_*.png |
