@@ -272,11 +272,11 @@ def bias(library):
     channels = []       # per band: (track base y, drops as (net, x, y, layer))
 
     # DEVICE TABLE
-    # MOS rows as (PCell, drain, gate, source). Every PMOS mirror unit is one w=16u ng=2 PCell, so
-    # the two mixer lines take two units each. The mixer units hang on pmir and the LNA units on
-    # pmir_lna, and all of them alternate about the two masters xmp0 and xlna_mp.
-    def unit(drain, gate="pmir_lna"):
-        return ("punit", drain, gate, "vdd")
+    # MOS rows as (PCell, drain, gate, source). Every LNA mirror unit is one w=16u ng=2 PCell on
+    # pmir_lna, and the units alternate about the two masters xmp0 and xlna_mp. The mixer lines
+    # left this row for their own long mirror, and dummies hold their places.
+    def unit(drain):
+        return ("punit", drain, "pmir_lna", "vdd")
 
     p_dummy = ("punit", "vdd", "vdd", "vdd")
     mirror = [unit("lna_cs_sw"), p_dummy, unit("lna_cs_sw"), p_dummy,
