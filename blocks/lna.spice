@@ -51,7 +51,10 @@ xrlcs5 vdd csd vss rppd w=3u l=6.6u b=0
 xrlcs6 vdd csa vss rppd w=3u l=6.6u b=0                        ; string of three
 xrlcs7 csa csb vss rppd w=3u l=6.6u b=0
 xrlcs8 csb csd vss rppd w=3u l=6.6u b=0
-xccsd csd vss cap_cmim w=15.3u l=15.3u                       ; 351 fF, CS lag matches the CG lag at 2.4 GHz as drawn
+* The drawn wires put about 17 fF on the CG drain (7 fF to vss, 7 fF to the input, 3 fF to outp),
+* which lags the CG output some 3 deg more than the schematic does. xccsd is sized on the
+* extracted LNA, so the schematic alone leans the other way by about as much.
+xccsd csd vss cap_cmim w=17u l=17u                           ; 433 fF, CS lag matches the CG lag at 2.4 GHz on the extracted LNA
 
 * OUTPUT COUPLING, FIRST SECTION
 xc1p cgd outp cap_cmim w=22u l=22u                           ; 0.73 pF, 60 MHz with six load units

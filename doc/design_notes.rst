@@ -555,6 +555,73 @@ The main costs are the HG gain (0.63 dB at ss_hot_lowr), the HG match at tt (1.4
 stretch row), and the LNA phase error, all from the capacitance at the CG and CS drains
 described above. Every row of the specification is still met on the extracted core.
 
+Release margins
+---------------
+
+These entries come from ``signoff sim`` runs on 2026-12-22. They are on the schematic unless an
+entry names the extracted core.
+
+* **CG headroom at the fast-hot crossing.** At ff, 1.08 V and 85 C with wcs passives, the CG
+  device sat 0.15 V above its source against a saturation voltage of 0.22 V. The balun error
+  there was 2.56 dB and 7.1 degrees. The CG replica's source now sits on an rppd divider from
+  vdd. A copy of the replica over an rppd sets a separate LNA master (pmir_lna), so the CG, FB
+  and CS currents fall with the supply and the rppd corner. At the crossing the balun error is
+  now 0.06 dB and 0.75 degrees, and the worst of 30 seeds 0.26 dB and 2.24 degrees (extracted).
+* **LNA master that never started.** The new master and the CG replica feed each other.
+  Outside HG, vb_cg is held at vss and pmir_lna is parked at vdd, so turn-on in HG stayed at
+  zero current, and turnon_hg read the 6000 ns run length. A weak PMOS kicks pmir_lna and lets
+  go once vb_cg is up. A first kick through 100 kohm from hg_en drew 12 uA from the decoder
+  output, moved the Rp switch gate and cost 0.4 dB of rejection at ss_cold.
+* **Turn-on below the current floor.** The turn-on bench counts a point as settled only at 80%
+  of the 9.9 mA HG budget. With the current that tracks the supply, HG drew 7.91 mA at
+  ss_hot_highr, and turnon_hg read 6000 ns there. The master's rppd went from 12.6 um to
+  12.2 um. That gives 8.07 mA there and turn-on at 2217 ns.
+* **LNA noise.** The extracted noise figure was 4.59 dB at ss_hot_lowr, against a budget of
+  4.5 dB. The CS device went to 28 fingers and the CG to 14, Rp to 450 ohm, and the first
+  coupling strings to six units a side. The noise figure is now 4.33 dB on the schematic and
+  4.45 dB extracted. A smaller xccsd gave less noise but lost the extracted phase at ff_cold
+  (5.35 degrees at 15 um), so it stays at 15.3 um (17 um since, below).
+* **Mixer gain and IF headroom.** With a fixed pair current, the rsil loads span 287 to
+  565 ohm over the corners. The IF drop therefore ran from 0.32 to 0.61 V: the cold low-R
+  corners lost gain and the hot high-R corners lost headroom (LG IF common mode 0.29 V at the
+  crossing). The pair currents now follow 1/rsil through an rppd-to-rsil reference. The HG pair
+  is 30 um a half, and PMOS bleeds carry a fifth of the pair current past the loads. HG gain is
+  at least 18.07 dB extracted, and the IF common mode is at least 0.57 V in both modes.
+* **Bias line ripple under mismatch.** With the pair halves split into instances, 30 seeds
+  gave 37.6 dB at tt and 32.6 dB at ss_hot_highr, because vb_mhg carried 6% of the supply ripple
+  at 1 MHz. Long and self-cascoded mirrors and a 3.8 pF line capacitor cut that to 2.4%, and
+  ss_hot_highr reached 38.9 dB. But the self-cascode carried 34 uA, and HG gain at ss_hot_lowr
+  fell to 17.39 dB. Two attempts that restored the current gave 33.65 and 33.53 dB again. The
+  row psrr_mismatch_hot stands in signoff/pending with 32.57 dB (extracted, seed 21; 32.61 dB after the xccsd change below).
+* **Extracted phase after the mixer merge.** The CI run of commit 97e84e6 failed balun_phase
+  at ff_cold (6.37 degrees) and balun_phase_fast_hot (6.58 degrees) on the extracted LNA, which
+  the schematic gave as 3.52 and 3.98 degrees. Removing the extracted LNA's wire capacitances
+  one at a time at tt showed the cause: about 17 fF on the CG drain (7.4 fF to vss, 6.9 fF to
+  the input, 3.0 fF to outp) and 10 fF on each output lag the CG side by some 3 degrees more
+  than the schematic (5.05 against 2.14 degrees; without the CG drain's 7.4 fF to vss, 3.76
+  degrees; without the outputs' 10 fF, 3.95 degrees). The CS output led at every corner (173.4
+  to 177.2 degrees of the 180). xccsd went from 15.3 um to 17 um (351 to 433 fF) after a sweep
+  of 15.3, 16.5, 17 and 17.5 um on the extracted netlists of the five corners and the crossings
+  ff_hot_lowv and ff_hot_lowv_highr. At 17 um the worst phase error is 3.04 degrees at ff_cold
+  and 3.22 degrees at the fast-hot row's point, 2.75 degrees at ss_cold_highv_lowr, and the
+  worst gain imbalance 0.79 dB at ss_cold (16.5 um: 4.22 degrees and 0.63 dB; 17.5 um: 0.95 dB
+  at ss_cold). The 30 seeds at tt give 0.32 dB and 2.01 degrees. HG gain at ss_hot_lowr fell
+  from 18.07 to 17.87 dB, and the noise figure there is 4.45 dB (extracted). The mismatch
+  seeds run at ss_cold, outside the row, reach 1.05 dB (seed 1), so the ss_cold gain imbalance
+  is the margin to watch when the mixer is drawn.
+* **Where the rejection tail comes from.** After the xccsd change the 30 seeds give 38.03 dB at
+  tt (the goal of 38 dB, met by 0.03 dB) and 32.61 dB at ss_hot_highr (seed 21, HG with lop
+  low, at 20 MHz; 3 of 30 seeds under 35 dB). On seed 21 each suspect node was tied to a
+  1 nF capacitor in a copy of the run: vb_lo (32.29 dB), vb_mhg (32.52 dB), the bleed gate to
+  vdd (33.25 dB), the HG pair gates (35.82 dB), the LNA outputs (35.83 dB), and the gate of the
+  on switches (39.07 dB). The switch gate carries half the supply ripple from vb_lo and the
+  IF, its sources follow it, and the pair halves' output conductances turn that into a
+  differential current. This was an analysis, not a fifth attempt, and the row stays in
+  signoff/pending with 32.61 dB.
+* **Model held at tt's swing.** The held LO swing was 0.483 V at every corner, and the HG
+  compression was fitted with the LO held. The held swing now comes from each corner's
+  coupling, and HG gm and knee are fitted to running-LO conversion runs at -30 and -16 dBm.
+
 Crossings
 ---------
 
