@@ -167,10 +167,13 @@ model/orobal.va is a Verilog-A model of one gain mode for OpenVAF. It has a nois
 admittance, a white noise voltage at rfin, a transconductance that compresses as a tanh, a
 multiplier by a tanh of the LO difference, and an IF output resistance and capacitance about the
 IF common mode. ``python3 -m model.bench`` fits a card a mode at one corner from block
-simulations of the transistors with the LO held, and compares the model with one transistor
-conversion run. The model is fitted at 2.42 GHz with a 2.4 GHz LO, so it holds near that
-frequency only. It does not model the IF output's own compression, and its LG gain reads about
-1.4 dB above the transistors at tt. The design notes give the fit and its limits.
+simulations of the transistors with the LO held at that corner's own gate swing, then fits the
+HG transconductance and its knee to two transistor conversion runs with the LO running (-30 and
+-16 dBm), and compares the model with two more running-LO conversion runs (-40 and -22 dBm). The
+model is fitted at 2.42 GHz with a 2.4 GHz LO, so it holds near that frequency only. It does
+not model the IF output's own compression, and its LG gain, fitted with the LO held, reads
+0.50 dB above the transistors at tt and 0.90 dB above at ss_hot_highr. The design notes give
+the fit and its limits.
 
 Layout
 ------
@@ -184,11 +187,11 @@ matched). The mixer and the decoder are not drawn yet.
    * - Block
      - Area
    * - lna
-     - 21,740 um2
+     - 22,848 um2
    * - balun
      - 3,303 um2
    * - bias
-     - 94,757 um2
+     - 166,520 um2
 
 .. image:: layout_lna.png
 
@@ -199,13 +202,16 @@ matched). The mixer and the decoder are not drawn yet.
 Limitations
 -----------
 
-* At ff, 1.08 V and 85 C with wcs passives, a crossing outside the specification's corners, the
-  LNA's CG device leaves saturation, and the gain imbalance (2.56 dB), phase error
-  (7.1 degrees) and HG supply rejection (33.6 dB) miss their limits.
+* Supply rejection under mismatch at ss_hot_highr: the worst of 30 mismatch seeds gives
+  32.61 dB in HG at 20 MHz, and 3 of the 30 fall under 35 dB (a project row of the design, not
+  met). At tt the worst of 30 seeds gives 38.03 dB, and over 300 seeds none falls under 35 dB
+  (worst 36.02 dB, ``make psrr-seeds``).
+* The LNA gain imbalance reaches 0.79 dB at ss_cold against 1 dB, and mismatch seeds run at
+  ss_cold, where no row asks for them, reach 1.05 dB.
 * The switch gates of the mixer reach 1.41 V at ff_cold with the LO running, within the 1.65 V
   gate rating of the kit's process specification but above the supply.
-* The noise figure is specified at 2.4 GHz. At 0.4 GHz it rises to 4.97 dB at ss_hot_lowr
-  (``make curves``), close to the 5 dB limit.
-* The model reads the HG gain up to 0.86 dB high (at ss_hot_highr), its IIP3 2.8 dB high at tt
-  against a two-tone run of the transistors (-5.4 dBm, ``make two-tone``), and its LG gain
-  1.4 dB high at tt.
+* The noise figure is specified at 2.4 GHz. At 0.4 GHz it is 4.60 dB at ss_hot_lowr
+  (``make curves``), and 4.45 dB at 2.4 GHz there, against the 5 dB limit.
+* The model's HG gain and IIP3 lie within 0.14 dB of the transistors (two-tone runs at tt and
+  ss_hot_highr, ``make two-tone``), but its LG card is fitted with the LO held and reads the LG
+  gain 0.50 dB high at tt and 0.90 dB high at ss_hot_highr.

@@ -103,6 +103,12 @@ Benches
   taken before the fix; corrected, the noise figure at ss_hot_lowr is 4.47 dB on the schematic
   (quoted 4.61) and 4.59 dB extracted (quoted 4.72, now 4.586 in ``signoff sim`` at
   ss_hot_lowr on 2026-12-21).
+* **Flow runs that removed each other.** ``make crossings`` on 2026-12-22 runs every bench at
+  the three crossing corners, two at a time, and the ``flow`` bench failed at two of them: each
+  run started by removing build/flow/ctrl, where the other was working. Under signoff the flow
+  now works in its run folder ($SIGNOFF_DIR/flow/ctrl), and alone (``make flow``) in
+  build/flow/ctrl. Three crossing runs side by side then gave the same routed decoder and
+  slacks (4.688 and 4.283 ns).
 
 Model
 -----
@@ -196,6 +202,75 @@ from ``signoff sim signoff/orobal.toml model`` on 2026-12-21, extracted core:
   and fails model_agreement, so it is the planted fault (tests/faults/if_load_half_width.patch).
   IIP3 did not fall below -5.9 dBm for any of them, and tying the LNA's CS bias port to the FB
   line left every model figure within 0.2 dB.
+
+The entries above describe the model as it was fitted until 2026-12-21, with the LO held. Since
+the release work the HG card's gm and knee come from two transistor conversion runs with the LO
+running, at -30 and -16 dBm, and the held gate swing from each corner's own LO coupling. Figures
+from the ``.ci/run`` of commit 0af2bad on a clean clone (2026-12-22), extracted core; the last
+column is the dB by which the held-LO card read the HG gain above the running LO:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - IIP3 HG (dBm)
+     - P1dB HG (dBm)
+     - P1dB LG (dBm)
+     - Gain error at -40 dBm (dB)
+     - Gain error at -22 dBm (dB)
+     - Held-LO excess (dB)
+   * - tt
+     - -6.12
+     - -15.4
+     - -3.04
+     - 0.014
+     - 0.000
+     - 0.46
+   * - ss_cold
+     - -6.45
+     - -15.7
+     - -4.70
+     - 0.034
+     - 0.009
+     - 0.36
+   * - ss_hot_lowr
+     - -4.91
+     - -14.0
+     - -3.15
+     - 0.016
+     - 0.006
+     - 0.36
+   * - ss_hot_highr
+     - -6.67
+     - -15.9
+     - -3.98
+     - 0.023
+     - 0.001
+     - 0.84
+   * - ff_cold
+     - -6.56
+     - -15.8
+     - -3.29
+     - 0.007
+     - 0.009
+     - 0.53
+
+* **Intercept against the transistors.** The two-tone runs of the transistors (``make two-tone``,
+  doc/records/) give -6.26 dBm at tt and -6.76 dBm at ss_hot_highr, against the model's -6.12
+  and -6.67 dBm, so the model now lies within 0.14 dB of them. The held-LO card had read the
+  HG gain 0.36 to 0.84 dB high, the most at ss_hot_highr where the IF headroom is smallest.
+* **The planted fault moved.** With the fit on the running LO, the model follows the gain that
+  the half-width IF loads cost, so model_agreement no longer catches them, and the fault is
+  aimed at the project row if_cm_hg. In the CI run of commit 0af2bad it brought the HG IF
+  common mode to 0.27 V at ss_hot_highr and 0.39 V at tt, while HG gain still read 19.71 dB
+  at tt. A run of the model bench at tt on a patched copy (``signoff sim``, 2026-12-22) shows
+  that the fault still moves the model's figures: iip3_hg from -6.12 to -8.47 dBm, p1db_lg
+  from -3.04 to -4.69 dBm and the model's HG gain from 20.18 to 19.68 dB, with model_agreement
+  at 0.003 dB. So it moves a figure of the model, but no model row fails on it, and the row
+  that catches it is if_cm_hg.
+* **LG is still fitted with the LO held.** Its model gain at -40 dBm reads 8.87 dB at tt
+  against 8.38 dB on the transistors (0.50 dB high) and 9.02 against 8.12 dB at ss_hot_highr
+  (0.90 dB high). No row compares LG gain, and p1db_lg is a stretch row.
 
 Margins before drawing
 ----------------------
@@ -338,14 +413,14 @@ Schematic against extracted
 The table gives the worst figure of every row over the corners (and over the 30 seeds for the
 mismatch rows) with the LNA, balun and bias block as schematics and as extracted layouts, with the
 mixer and the decoder as schematics in both. The extracted figures come from the ``.ci/run`` of
-commit 5d376a6 on a clean clone (2026-12-22). The schematic figures come from ``signoff run
+commit 0af2bad on a clean clone (2026-12-22). The schematic figures come from ``signoff run
 --only spec`` on a copy of signoff/orobal.toml without the three layout keys, on the same
-circuit, benches and model on 2026-12-22. In that run the model bench stopped at ff_cold and
-ss_hot_highr on a singular-matrix warning that gmin stepping had cleared, so its rows at those
-two corners come from a second ``signoff sim`` of the model bench after the bench stopped
-treating that warning as a failure. Loss is positive where the extracted figure is worse. The
-mismatch rows also move because the extracted netlists draw their mismatch in another device
-order, and the logic and flow rows do not depend on the analog netlist.
+circuit, benches and model on 2026-12-22; every bench ran to the end in it. The table is made by
+``python3 -m meas.table VALUES --schematic SCHEMATIC_VALUES`` and set as reStructuredText. Loss
+is positive where the extracted figure is worse. xccsd is sized on the extracted LNA, so the
+schematic alone misses balun_gain at ss_cold (1.135 dB) and its phase error leans the other
+way. The mismatch rows also move because the extracted netlists draw their mismatch in another
+device order, and the logic and flow rows do not depend on the analog netlist.
 
 .. list-table::
    :header-rows: 1
@@ -357,59 +432,59 @@ order, and the logic and flow rows do not depend on the analog netlist.
      - Loss
    * - function_tt
      - ≥ 16 dB
-     - 19.39 (tt)
-     - 18.78 (tt)
-     - +0.615
+     - 20.9 (tt)
+     - 20.19 (tt)
+     - +0.706
    * - conversion_gain_hg
      - ≥ 16 dB
-     - 17.14 (ss_hot_lowr)
-     - 16.51 (ss_hot_lowr)
-     - +0.629
+     - 18.61 (ss_hot_lowr)
+     - 17.87 (ss_hot_lowr)
+     - +0.735
    * - power_hg
      - ≤ 19 mW
-     - 11.7 (tt)
-     - 11.7 (tt)
-     - -0.0007
+     - 13.38 (tt)
+     - 13.38 (tt)
+     - -0.001
    * - s11_hg
      - ≤ -8 dB
-     - -12.4 (ss_hot_highr)
-     - -12.17 (ss_hot_highr)
-     - +0.228
+     - -12.57 (ss_hot_highr)
+     - -12.31 (ss_hot_highr)
+     - +0.257
    * - s11_lg
      - ≤ -8 dB
-     - -15.11 (ff_cold)
-     - -14.61 (ff_cold)
-     - +0.506
+     - -15.04 (ff_cold)
+     - -14.48 (ff_cold)
+     - +0.564
    * - s11_hg_stretch
      - ≤ -12 dB (stretch)
-     - -14.6 (tt)
-     - -13.24 (tt)
-     - +1.36
+     - -14.29 (tt)
+     - -12.96 (tt)
+     - +1.33
    * - nf_lna
      - ≤ 5 dB
-     - 4.467 (ss_hot_lowr)
-     - 4.586 (ss_hot_lowr)
-     - +0.119
+     - 4.343 (ss_hot_lowr)
+     - 4.45 (ss_hot_lowr)
+     - +0.107
    * - balun_gain
      - ≤ 1 dB
-     - 0.6305 (ss_hot_highr)
-     - 0.7696 (ss_hot_highr)
-     - +0.139
+     - 1.135 (ss_cold)
+     - 0.7873 (ss_cold)
+     - -0.348
    * - balun_phase
      - ≤ 6 deg
-     - 2.863 (ss_hot_highr)
-     - 3.998 (ff_cold)
-     - +1.14
+     - 4.35 (ss_cold)
+     - 3.04 (ff_cold)
+     - -1.31
    * - psrr
      - ≥ 35 dB
-     - 41.71 (ss_hot_highr)
-     - 42.22 (ss_hot_highr)
-     - -0.508
+     - 40.62 (ss_cold)
+     - 40.42 (ff_cold)
+     - +0.197
    * - psrr_mismatch
      - ≥ 35 dB
-     - 37.72 (tt)
-     - 36.44 (tt)
-     - +1.28
+     - 39.47 (tt)
+     - 38.03 (tt)
+     - +1.44
    * - stability_lna
      - ≥ 45 deg
      - 180 (tt)
@@ -422,24 +497,24 @@ order, and the logic and flow rows do not depend on the analog netlist.
      - +0
    * - startup_balun
      - ≤ 2000 ns
-     - 1690 (ss_cold)
-     - 1604 (ss_cold)
-     - -86.6
+     - 1598 (ss_cold)
+     - 1605 (ss_cold)
+     - +6.81
    * - iip3_hg
      - ≥ -14 dBm
-     - -5.307 (ss_hot_highr)
-     - -4.727 (ss_hot_highr)
-     - -0.58
+     - -7.475 (ss_hot_highr)
+     - -6.673 (ss_hot_highr)
+     - -0.802
    * - model_agreement
      - ≤ 1 dB
-     - 0.8678 (ss_hot_highr)
-     - 0.8623 (ss_hot_highr)
-     - -0.00548
+     - 0.04204 (ss_cold)
+     - 0.03353 (ss_cold)
+     - -0.00851
    * - p1db_lg
      - ≥ -8 dBm (stretch)
-     - -5.491 (ss_cold)
-     - -5.327 (ss_cold)
-     - -0.164
+     - -4.91 (ss_cold)
+     - -4.697 (ss_cold)
+     - -0.213
    * - logic_bench
      - ≤ 0
      - 0 (tt)
@@ -467,9 +542,19 @@ order, and the logic and flow rows do not depend on the analog netlist.
      - +0
    * - conversion_gain_lg
      - ≥ 0 dB (stretch)
-     - 5.035 (ss_hot_lowr)
-     - 4.971 (ss_hot_lowr)
-     - +0.0643
+     - 5.816 (ss_hot_lowr)
+     - 5.746 (ss_hot_lowr)
+     - +0.0706
+   * - if_cm_hg
+     - ≥ 0.5 V
+     - 0.573 (ss_hot_highr)
+     - 0.5732 (ss_hot_highr)
+     - -0.000178
+   * - if_cm_lg
+     - ≥ 0.5 V
+     - 0.5807 (ss_hot_highr)
+     - 0.5808 (ss_hot_highr)
+     - -6e-05
    * - stability_lna_open
      - ≥ 45 deg
      - 180 (tt)
@@ -477,9 +562,9 @@ order, and the logic and flow rows do not depend on the analog netlist.
      - +0
    * - stability_balun_open
      - ≥ 45 deg
-     - 84.71 (ff_cold)
-     - 85.03 (ff_cold)
-     - -0.323
+     - 84.63 (ff_cold)
+     - 85.01 (ff_cold)
+     - -0.379
    * - stability_lna_short
      - ≥ 45 deg
      - 180 (tt)
@@ -487,73 +572,95 @@ order, and the logic and flow rows do not depend on the analog netlist.
      - +0
    * - stability_balun_short
      - ≥ 45 deg
-     - 80.22 (ff_cold)
-     - 80.6 (ff_cold)
-     - -0.383
+     - 80.04 (ff_cold)
+     - 80.47 (ff_cold)
+     - -0.429
    * - balun_gain_mismatch
      - ≤ 1 dB
-     - 0.3607 (tt)
-     - 0.2255 (tt)
-     - -0.135
+     - 0.6803 (tt)
+     - 0.3187 (tt)
+     - -0.362
    * - balun_phase_mismatch
      - ≤ 6 deg
-     - 0.5193 (tt)
-     - 3.314 (tt)
-     - +2.79
+     - 2.37 (tt)
+     - 2.015 (tt)
+     - -0.356
+   * - balun_gain_fast_hot
+     - ≤ 1 dB
+     - 0.05288 (ff_cold)
+     - 0.2169 (ff_cold)
+     - +0.164
+   * - balun_phase_fast_hot
+     - ≤ 6 deg
+     - 0.3771 (ff_cold)
+     - 3.225 (ff_cold)
+     - +2.85
+   * - psrr_fast_hot
+     - ≥ 35 dB
+     - 48.34 (ff_cold)
+     - 47.87 (ff_cold)
+     - +0.475
+   * - psrr_mismatch_hot
+     - ≥ 35 dB
+     - 33.41 (ss_hot_highr)
+     - 32.61 (ss_hot_highr)
+     - +0.793
    * - powerdown_current
      - ≤ 75 uA
-     - 57.21 (ss_hot_lowr)
-     - 57.2 (ss_hot_lowr)
-     - -0.0052
+     - 57.46 (ss_hot_lowr)
+     - 57.46 (ss_hot_lowr)
+     - -0.0046
    * - device_voltage_hg
      - ≤ 1.65 V
-     - 1.412 (ff_cold)
-     - 1.412 (ff_cold)
-     - +0.00029
+     - 1.409 (ff_cold)
+     - 1.409 (ff_cold)
+     - +0.00033
    * - device_voltage_lg
      - ≤ 1.65 V
-     - 1.398 (ff_cold)
-     - 1.399 (ff_cold)
-     - +0.00012
+     - 1.408 (ff_cold)
+     - 1.408 (ff_cold)
+     - +0.00021
    * - device_voltage_pd
      - ≤ 1.65 V
      - 1.32 (ff_cold)
      - 1.32 (ff_cold)
-     - +0.0001
+     - +0.00021
    * - device_voltage_hg_supply
      - ≤ 1.32 V (stretch)
-     - 1.412 (ff_cold)
-     - 1.412 (ff_cold)
-     - +0.00029
+     - 1.409 (ff_cold)
+     - 1.409 (ff_cold)
+     - +0.00033
    * - device_voltage_lg_supply
      - ≤ 1.32 V (stretch)
-     - 1.398 (ff_cold)
-     - 1.399 (ff_cold)
-     - +0.00012
+     - 1.408 (ff_cold)
+     - 1.408 (ff_cold)
+     - +0.00021
    * - junction_forward
      - ≤ 100 mV
-     - 0.745 (ss_cold)
-     - 0.3674 (ss_cold)
-     - -0.378
+     - 0.7738 (ss_cold)
+     - 0.398 (ff_cold)
+     - -0.376
    * - turnon_hg
      - ≤ 3000 ns
-     - 2502 (ss_cold)
-     - 2541 (ss_cold)
-     - +38.8
+     - 2476 (ss_cold)
+     - 2507 (ss_cold)
+     - +31.2
    * - turnon_lg
      - ≤ 1500 ns
-     - 727.7 (ss_cold)
-     - 751.8 (ss_cold)
-     - +24.1
+     - 742.5 (ss_cold)
+     - 775.6 (ss_cold)
+     - +33.1
    * - model_compression
      - ≤ 1 dB
-     - 0.9213 (ss_hot_highr)
-     - 0.9068 (ss_hot_highr)
-     - -0.0144
+     - 0.01218 (ss_cold)
+     - 0.008842 (ss_cold)
+     - -0.00334
 
-The main costs are the HG gain (0.63 dB at ss_hot_lowr), the HG match at tt (1.4 dB, the
-stretch row), and the LNA phase error, all from the capacitance at the CG and CS drains
-described above. Every row of the specification is still met on the extracted core.
+The main costs are the HG gain (0.74 dB at ss_hot_lowr), the HG match at tt (1.33 dB, the
+stretch row), the rejection under mismatch (1.44 dB at tt, 0.79 dB at ss_hot_highr) and the
+LNA phase at the fast-hot point (2.85 degrees), all from the capacitance at the CG and CS
+drains described above. Every row of the specification is met on the extracted core except
+psrr_mismatch_hot, the project row that signoff/pending holds.
 
 Release margins
 ---------------
@@ -634,7 +741,8 @@ blocks extracted (doc/crossings.rst, 2026-12-21).
   the FB device carries 0.30 mA at ff against 0.22 mA at ss, and with wcs RLCG the CG drain sits
   0.15 V above its source against a saturation voltage of 0.22 V. The first cut missed the same
   case with 6 um load units (1.37 dB, 4.4 degrees, 38.2 dB), and the longer units of attempt 2
-  made it worse. The case stands in signoff/pending. A mend needs the CG current to fall with
-  the load resistance, or an FB line that tracks the CG line at ff.
+  made it worse. The case stood in signoff/pending until the CG headroom was mended (Release
+  margins above); the ``make crossings`` of 2026-12-22 gives 0.08 dB, 0.20 degrees and 42.65 dB
+  there on the extracted core.
 * **Gate voltage at ss, 1.32 V, -40 C.** The switch gates reach 1.47 V, within the 1.65 V
   rating.

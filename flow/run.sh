@@ -4,7 +4,13 @@ set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 design=ctrl
 config=$root/flow/$design/config.mk
-work=$root/build/flow/$design
+# Under signoff each run works in its own folder, so runs side by side (signoff sim at several
+# corners) do not remove each other's flow; alone (make flow) it works in build/flow/.
+if [ -n "${SIGNOFF_DIR:-}" ]; then
+  work=$(cd "$SIGNOFF_DIR" && pwd)/flow/$design
+else
+  work=$root/build/flow/$design
+fi
 reports=$work/sta
 
 export FLOW_HOME=${FLOW_HOME:-/opt/orfs/flow}

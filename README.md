@@ -26,115 +26,141 @@ one 1.2 V supply (1.08 to 1.32 V), from -40 to 85 C.
 
 ## Results
 
-The last `.ci/run` on a clean clone (commit 356b0a5, 2026-12-22, 27 min 1 s on 8 cores while
-one simulation outside CI shared the machine) ended each configuration with these verdicts:
+The last `.ci/run` on a clean clone (commit 0af2bad, 2026-12-22, 22 min 47 s on 8 cores with
+nothing else running, empty HOME) ended each configuration with these verdicts:
 
 ```
 SIGNOFF PASS balun: 5 passed; not applicable: lef, rebuilt, goals, faults
 SIGNOFF PASS bias: 5 passed; not applicable: lef, rebuilt, goals, faults
 SIGNOFF PASS lna: 6 passed; not applicable: lef, rebuilt, goals
-SIGNOFF PASS orobal: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+SIGNOFF OPEN orobal (not signed off): 3 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt
 ```
 
-Every row of the specification is met at every corner, with the LNA, the inverter balun and the
-bias block drawn and extracted, the mixer and the mode decoder simulated as schematics, and
-estimated wire loads on the routes between blocks. All four planted faults are caught. In that
-run the spec check of the models configuration took 908 s and its three faults 589 s, most of
-it the model fault rerunning the model bench at five corners, two at a time.
+The front-end is not signed off. All that failed in orobal is the project row
+psrr_mismatch_hot, which signoff/pending holds: over the row's 30 seeds at ss_hot_highr the
+worst gives 32.61 dB against 35 dB (HG, seed 21, at 20 MHz), and 3 of 30 fall under 35 dB.
+Four attempts are recorded in doc/design_notes.rst (Release margins), with the analysis of its
+path. Every other row, project rows and the three fast-hot rows included, is met at every
+corner on the extracted core, except two stretch rows on the switch gates' voltage (below). All
+four planted faults are caught, and the four budgets in `[[goal]]` are met (HG gain 17.87 dB
+against 17.5 dB, power 13.38 mW against 15 mW, noise figure 4.45 dB against 4.5 dB, and
+rejection under mismatch at tt 38.03 dB against 38 dB). In that run the spec check of orobal took 660 s and its three faults 636 s.
 
-signoff/pending still lists one case, which CI does not run because it lies outside the
-specification's corners: at ff, 1.08 V, 85 C with wcs passives, a crossing of the
-specification's ranges, the LNA's CG device leaves saturation and the balun rows and HG
-rejection miss (see below). It is not mended, so the IP is not ready for a release although
-every configuration passes.
+`signoff run --release` was run once on each configuration on 2026-12-22, on the circuit of
+commit 0af2bad in the working tree:
 
-The table holds the worst figure of each row at each corner from that run's `signoff run
+```
+SIGNOFF PASS balun: 5 passed; not applicable: lef, rebuilt, goals, faults
+SIGNOFF PASS bias: 5 passed; not applicable: lef, rebuilt, goals, faults
+SIGNOFF PASS lna: 6 passed; not applicable: lef, rebuilt, goals
+SIGNOFF FAIL orobal (not signed off): 3 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt
+```
+
+A release allows nothing open, so orobal fails on its one open item, psrr_mismatch_hot, and
+the IP is not released.
+
+The table holds the worst figure of each row at each corner from that CI run's `signoff run
 signoff/orobal.toml`, made into Markdown by `python3 -m meas.table VALUES --source "extracted
 core"`. In every run the LNA, balun and bias are their extracted layouts (each run folder's
 cells.spice holds them, and the log names only ctrl and the mixer as simulated from SPICE),
 although signoff's values.csv labels the rows "schematic". The mismatch rows are the worst of
-30 fixed seeds at tt. The model rows come from the Verilog-A model fitted at each corner to
-block simulations of the extracted core, and the logic rows from the decoder's RTL, its kit
-cells and its routed layout. The project's own rows follow the locked ones.
+30 fixed seeds, at tt except psrr_mismatch_hot. The three fast-hot rows sit in the ff_cold
+column but run at 1.08 V and 85 C. The model rows come from the Verilog-A model fitted at each
+corner to block simulations of the extracted core, and the logic rows from the decoder's RTL,
+its kit cells and its routed layout. The project's own rows follow the locked ones.
 
 | Row | Limit | tt | ss_cold | ss_hot_lowr | ss_hot_highr | ff_cold | Worst | From |
 |---|---|---|---|---|---|---|---|---|
-| function_tt | ≥ 16 dB | 18.78 |  |  |  |  | 18.78 (tt) | extracted core |
-| conversion_gain_hg | ≥ 16 dB | 18.78 | 18.54 | 16.51 | 17.86 | 19.96 | 16.51 (ss_hot_lowr) | extracted core |
-| power_hg | ≤ 19 mW | 11.7 |  |  |  |  | 11.7 (tt) | extracted core |
-| s11_hg | ≤ -8 dB | -13.24 | -13.36 | -13.03 | -12.17 | -12.75 | -12.17 (ss_hot_highr) | extracted core |
-| s11_lg | ≤ -8 dB | -16.29 | -17.23 | -17.45 | -18.61 | -14.61 | -14.61 (ff_cold) | extracted core |
-| s11_hg_stretch | ≤ -12 dB (stretch) | -13.24 |  |  |  |  | -13.24 (tt) | extracted core |
-| nf_lna | ≤ 5 dB | 3.665 | 2.93 | 4.586 | 4.269 | 2.821 | 4.586 (ss_hot_lowr) | extracted core |
-| balun_gain | ≤ 1 dB | 0.06143 | 0.2575 | 0.3284 | 0.7696 | 0.2467 | 0.7696 (ss_hot_highr) | extracted core |
-| balun_phase | ≤ 6 deg | 2.868 | 0.379 | 1.708 | 0.3275 | 3.998 | 3.998 (ff_cold) | extracted core |
-| psrr | ≥ 35 dB | 48.28 | 43.18 | 49.95 | 42.22 | 46.74 | 42.22 (ss_hot_highr) | extracted core |
-| psrr_mismatch | ≥ 35 dB | 36.44 |  |  |  |  | 36.44 (tt) | extracted core, worst of 30 seeds |
+| function_tt | ≥ 16 dB | 20.19 |  |  |  |  | 20.19 (tt) | extracted core |
+| conversion_gain_hg | ≥ 16 dB | 20.19 | 20.03 | 17.87 | 19.2 | 21.59 | 17.87 (ss_hot_lowr) | extracted core |
+| power_hg | ≤ 19 mW | 13.38 |  |  |  |  | 13.38 (tt) | extracted core |
+| s11_hg | ≤ -8 dB | -12.96 | -13.59 | -12.74 | -12.31 | -12.42 | -12.31 (ss_hot_highr) | extracted core |
+| s11_lg | ≤ -8 dB | -16.03 | -16.91 | -17.01 | -18.09 | -14.48 | -14.48 (ff_cold) | extracted core |
+| s11_hg_stretch | ≤ -12 dB (stretch) | -12.96 |  |  |  |  | -12.96 (tt) | extracted core |
+| nf_lna | ≤ 5 dB | 3.523 | 2.967 | 4.45 | 4.339 | 2.729 | 4.45 (ss_hot_lowr) | extracted core |
+| balun_gain | ≤ 1 dB | 0.1501 | 0.7873 | 0.02902 | 0.02236 | 0.3919 | 0.7873 (ss_cold) | extracted core |
+| balun_phase | ≤ 6 deg | 1.554 | 0.9715 | 0.1553 | 0.4736 | 3.04 | 3.04 (ff_cold) | extracted core |
+| psrr | ≥ 35 dB | 42.83 | 40.85 | 49.47 | 43.09 | 40.42 | 40.42 (ff_cold) | extracted core |
+| psrr_mismatch | ≥ 35 dB | 38.03 |  |  |  |  | 38.03 (tt) | extracted core, worst of 30 seeds |
 | stability_lna | ≥ 45 deg | 180 | 180 | 180 | 180 | 180 | 180 (tt) | extracted core |
 | stability_balun | ≥ 45 deg | 180 | 180 | 180 | 180 | 180 | 180 (tt) | extracted core |
-| startup_balun | ≤ 2000 ns | 1341 | 1604 | 1520 | 1243 | 1242 | 1604 (ss_cold) | extracted core |
-| iip3_hg | ≥ -14 dBm | -2.668 | -4.338 | -2.471 | -4.727 | -2.061 | -4.727 (ss_hot_highr) | model fitted to the extracted core |
-| model_agreement | ≤ 1 dB | 0.3714 | 0.2807 | 0.3507 | 0.8624 | 0.2799 | 0.8624 (ss_hot_highr) | model fitted to the extracted core |
-| p1db_lg | ≥ -8 dBm (stretch) | -3.78 | -5.327 | -3.836 | -4.972 | -3.927 | -5.327 (ss_cold) | model fitted to the extracted core |
+| startup_balun | ≤ 2000 ns | 1247 | 1605 | 1324 | 1359 | 1243 | 1605 (ss_cold) | extracted core |
+| iip3_hg | ≥ -14 dBm | -6.122 | -6.447 | -4.911 | -6.673 | -6.558 | -6.673 (ss_hot_highr) | model fitted to the extracted core |
+| model_agreement | ≤ 1 dB | 0.01415 | 0.03353 | 0.01611 | 0.02337 | 0.007217 | 0.03353 (ss_cold) | model fitted to the extracted core |
+| p1db_lg | ≥ -8 dBm (stretch) | -3.042 | -4.697 | -3.154 | -3.98 | -3.289 | -4.697 (ss_cold) | model fitted to the extracted core |
 | logic_bench | ≤ 0 | 0 |  |  |  |  | 0 (tt) | RTL in Icarus, kit cells in ngspice |
 | logic_reset | ≤ 0 | 0 |  |  |  |  | 0 (tt) | RTL in Icarus, kit cells in ngspice |
 | flow_routed | ≤ 0 | 0 |  |  |  |  | 0 (tt) | routed decoder in OpenSTA |
 | flow_slack_slow | ≥ 0 ns | 4.688 |  |  |  |  | 4.688 (tt) | routed decoder in OpenSTA |
 | flow_slack_fast | ≥ 0 ns | 4.283 |  |  |  |  | 4.283 (tt) | routed decoder in OpenSTA |
-| conversion_gain_lg | ≥ 0 dB (stretch) | 7.534 | 8.703 | 4.971 | 5.069 | 9.487 | 4.971 (ss_hot_lowr) | extracted core |
+| conversion_gain_lg | ≥ 0 dB (stretch) | 8.376 | 9.107 | 5.746 | 8.124 | 10.24 | 5.746 (ss_hot_lowr) | extracted core |
+| if_cm_hg | ≥ 0.5 V | 0.7289 | 0.654 | 0.6689 | 0.5732 | 0.8034 | 0.5732 (ss_hot_highr) | extracted core |
+| if_cm_lg | ≥ 0.5 V | 0.7376 | 0.6605 | 0.6752 | 0.5808 | 0.8131 | 0.5808 (ss_hot_highr) | extracted core |
 | stability_lna_open | ≥ 45 deg | 180 | 180 | 180 | 180 | 180 | 180 (tt) | extracted core |
-| stability_balun_open | ≥ 45 deg | 88.57 | 88 | 92.67 | 90.51 | 85.03 | 85.03 (ff_cold) | extracted core |
+| stability_balun_open | ≥ 45 deg | 88.62 | 88.01 | 92.76 | 90.6 | 85.01 | 85.01 (ff_cold) | extracted core |
 | stability_lna_short | ≥ 45 deg | 180 | 180 | 180 | 180 | 180 | 180 (tt) | extracted core |
-| stability_balun_short | ≥ 45 deg | 84.05 | 83.62 | 88.48 | 86.21 | 80.6 | 80.6 (ff_cold) | extracted core |
-| balun_gain_mismatch | ≤ 1 dB | 0.2255 |  |  |  |  | 0.2255 (tt) | extracted core, worst of 30 seeds |
-| balun_phase_mismatch | ≤ 6 deg | 3.314 |  |  |  |  | 3.314 (tt) | extracted core, worst of 30 seeds |
-| powerdown_current | ≤ 75 uA | 57.18 | 55.86 | 57.2 | 56.19 | 57.06 | 57.2 (ss_hot_lowr) | extracted core |
-| device_voltage_hg | ≤ 1.65 V | 1.321 | 1.318 | 1.253 | 1.232 | 1.412 | 1.412 (ff_cold) | extracted core |
-| device_voltage_lg | ≤ 1.65 V | 1.308 | 1.308 | 1.241 | 1.22 | 1.399 | 1.399 (ff_cold) | extracted core |
+| stability_balun_short | ≥ 45 deg | 84.08 | 83.55 | 88.55 | 86.34 | 80.47 | 80.47 (ff_cold) | extracted core |
+| balun_gain_mismatch | ≤ 1 dB | 0.3187 |  |  |  |  | 0.3187 (tt) | extracted core, worst of 30 seeds |
+| balun_phase_mismatch | ≤ 6 deg | 2.015 |  |  |  |  | 2.015 (tt) | extracted core, worst of 30 seeds |
+| balun_gain_fast_hot | ≤ 1 dB |  |  |  |  | 0.2169 | 0.2169 (ff_cold) | extracted core |
+| balun_phase_fast_hot | ≤ 6 deg |  |  |  |  | 3.225 | 3.225 (ff_cold) | extracted core |
+| psrr_fast_hot | ≥ 35 dB |  |  |  |  | 47.87 | 47.87 (ff_cold) | extracted core |
+| psrr_mismatch_hot | ≥ 35 dB |  |  |  | 32.61 |  | 32.61 (ss_hot_highr) | extracted core, worst of 30 seeds |
+| powerdown_current | ≤ 75 uA | 57.4 | 56.02 | 57.46 | 56.47 | 57.26 | 57.46 (ss_hot_lowr) | extracted core |
+| device_voltage_hg | ≤ 1.65 V | 1.32 | 1.316 | 1.253 | 1.235 | 1.409 | 1.409 (ff_cold) | extracted core |
+| device_voltage_lg | ≤ 1.65 V | 1.32 | 1.315 | 1.252 | 1.235 | 1.408 | 1.408 (ff_cold) | extracted core |
 | device_voltage_pd | ≤ 1.65 V | 1.2 | 1.08 | 1.08 | 1.08 | 1.32 | 1.32 (ff_cold) | extracted core |
-| device_voltage_hg_supply | ≤ 1.32 V (stretch) | 1.321 | 1.318 | 1.253 | 1.232 | 1.412 | 1.412 (ff_cold) | extracted core |
-| device_voltage_lg_supply | ≤ 1.32 V (stretch) | 1.308 | 1.308 | 1.241 | 1.22 | 1.399 | 1.399 (ff_cold) | extracted core |
-| junction_forward | ≤ 100 mV | 0.3148 | 0.3674 | 0.3495 | 0.2367 | 0.3101 | 0.3674 (ss_cold) | extracted core |
-| turnon_hg | ≤ 3000 ns | 1773 | 2541 | 1983 | 2304 | 1488 | 2541 (ss_cold) | extracted core |
-| turnon_lg | ≤ 1500 ns | 623.6 | 751.8 | 556.8 | 727.6 | 681.5 | 751.8 (ss_cold) | extracted core |
-| model_compression | ≤ 1 dB | 0.4404 | 0.2769 | 0.3902 | 0.9069 | 0.3476 | 0.9069 (ss_hot_highr) | model fitted to the extracted core |
+| device_voltage_hg_supply | ≤ 1.32 V (stretch) | 1.32 | 1.316 | 1.253 | 1.235 | 1.409 | 1.409 (ff_cold) | extracted core |
+| device_voltage_lg_supply | ≤ 1.32 V (stretch) | 1.32 | 1.315 | 1.252 | 1.235 | 1.408 | 1.408 (ff_cold) | extracted core |
+| junction_forward | ≤ 100 mV | 0.3318 | 0.3189 | 0.3077 | 0.2782 | 0.398 | 0.398 (ff_cold) | extracted core |
+| turnon_hg | ≤ 3000 ns | 1607 | 2507 | 1871 | 2270 | 1353 | 2507 (ss_cold) | extracted core |
+| turnon_lg | ≤ 1500 ns | 626.6 | 775.6 | 594.6 | 751.4 | 649.9 | 775.6 (ss_cold) | extracted core |
+| model_compression | ≤ 1 dB | 0.0003999 | 0.008842 | 0.005565 | 0.0008655 | 0.008636 | 0.008842 (ss_cold) | model fitted to the extracted core |
 
-Project rows run outside CI, as make targets whose results are recorded:
+Project rows run outside CI, as make targets whose results are recorded (extracted core, on
+the circuit of commit 0af2bad, 2026-12-22):
 
-| Row or record | Limit | Figure at tt | Target | Record |
+| Row or record | Limit or budget | Figure | Target | Record |
 |---|---|---|---|---|
-| psrr_lo_running, 5 MHz ripple with the LO running, worst of HG and LG | ≥ 35 dB (stretch) | 102.7 dB (HG 107.2 dB) | `make psrr-lo` (28 CPU minutes) | doc/curves/psrr_lo_running.csv |
-| HG IIP3 of the transistors, two tones at -25 dBm | none, against the model's -2.67 dBm | -5.44 dBm | `make two-tone` (6 CPU minutes) | doc/records/two_tone.txt |
-| LG start-up with the LO running, 3 us, judged on means over each LO period | none, against startup_balun (1341 ns with the LO held) | 1344 ns | `make startup-lo` (about 3 CPU hours) | doc/records/startup_lo.txt |
+| psrr_lo_running, 5 MHz ripple with the LO running at tt, worst of HG and LG | ≥ 35 dB (stretch) | 91.95 dB (HG 104.03 dB) | `make psrr-lo` (28 CPU minutes, under a 60-minute time-out) | doc/curves/psrr_lo_running.csv |
+| HG IIP3 of the transistors at tt, two tones at -25 dBm | ≥ -10 dBm, and the model's -6.12 dBm within 1.5 dB | -6.26 dBm | `make two-tone CORNER=tt` (6 CPU minutes) | doc/records/two_tone_tt.txt |
+| HG IIP3 of the transistors at ss_hot_highr | ≥ -10 dBm, and the model's -6.67 dBm within 1.5 dB | -6.76 dBm | `make two-tone CORNER=ss_hot_highr` | doc/records/two_tone_ss_hot_highr.txt |
+| Supply rejection over 300 mismatch seeds at tt | none under 35 dB | worst 36.02 dB (HG, seed 100), none under 35 dB, 19 under 38 dB | `make psrr-seeds` | doc/records/psrr_seeds.txt |
+| LG start-up with the LO running at tt, 3 us, judged on means over each LO period | none, against startup_balun (1247 ns with the LO held) | 1344 ns, recorded before the release changes and not yet run again on this circuit | `make startup-lo` (about 3 CPU hours) | doc/records/startup_lo.txt |
 
-Budgets of the architecture that the design still misses, with no row of the specification
-failing, each after three recorded attempts (doc/design_notes.rst):
+Budgets and margins (doc/design_notes.rst, Release margins):
 
-- HG conversion gain at ss_hot_lowr is 17.14 dB on the schematic and 16.51 dB extracted, against
-  a budget of 17.5 dB. The mixer loses 1.4 dB there against tt because the HG pair's gm falls at
-  85 C at fixed current and I/gm, and its load drop is already at its limit at ss_hot_highr.
-- The LNA noise figure at ss_hot_lowr is 4.59 dB extracted against 4.5 dB (4.47 dB on the
-  schematic). Figures before 2026-12-22 read 0.14 dB high, because ngspice put the bench's
-  source resistor at 317 K (doc/design_notes.rst, Benches).
-- Supply rejection under mismatch in LG: the worst of the row's 30 seeds gives 36.4 dB on the
-  extracted core against a budget of 38 dB. Over 300 seeds the worst LG seed gives 33.0 dB and
-  6 of 300 fall under the row's 35 dB, so the row holds on its own seeds with little margin.
+- Supply rejection under mismatch at ss_hot_highr (project row psrr_mismatch_hot, 35 dB) is not
+  met: 32.61 dB after four recorded attempts. At tt the row's 30 seeds give 38.03 dB against
+  the 38 dB budget, a margin of 0.03 dB, and 19 of 300 seeds fall under 38 dB.
+- The noise figure at ss_hot_lowr is 4.45 dB against the 4.5 dB budget, and at 0.4 GHz it is
+  4.60 dB there (doc/curves/lna_noise.csv).
+- The LNA gain imbalance at ss_cold is 0.79 dB against 1 dB. Mismatch seeds at ss_cold, which
+  no row asks for, reach 1.05 dB, so this is the margin to watch when the mixer is drawn.
 - The switch gates of the mixer reach 1.41 V at ff_cold with the LO running, within the 1.65 V
   gate rating of the kit's process specification but above the 1.32 V supply (stretch rows
-  device_voltage_hg_supply and device_voltage_lg_supply).
+  device_voltage_hg_supply and device_voltage_lg_supply, missed).
 
-The model reads the HG conversion gain 0.28 to 0.37 dB above the transistors at four corners and
-0.86 dB above at ss_hot_highr, where the IF headroom is smallest, so model_agreement holds there
-with 0.14 dB to spare. Its IIP3 is 2.8 dB optimistic at tt against the transistors' two-tone run,
-and its LG gain 1.4 dB high. doc/design_notes.rst (Model) gives the fit and these limits.
+The model reads the HG conversion gain within 0.034 dB of the transistors at -40 dBm and within
+0.009 dB at -22 dBm at every corner, so model_agreement and model_compression keep more than
+0.96 dB to their limits. Its IIP3 lies within 0.14 dB of the transistors' two-tone runs at tt
+and ss_hot_highr. Its LG card is still fitted with the LO held and reads the LG gain 0.50 dB
+high at tt and 0.90 dB high at ss_hot_highr. doc/design_notes.rst (Model) gives the fit and
+these limits.
 
-The crossing runs (`make crossings`, outside CI, extracted core) are recorded in
-doc/crossings.rst. At ff, 1.08 V, 85 C with wcs passives the CG device leaves saturation, and
-balun_gain (2.56 dB), balun_phase (7.1 degrees) and psrr (33.6 dB) miss there. That case stands
-in signoff/pending. The `startup` log notes that the operating point of its ramped run, taken at
-VDD = 0, converged only through ngspice's transient fallback. That point is the powered-down
-start of the ramp, and the full-supply run it is judged against has a converged operating point
-at every corner.
+The crossing runs (`make crossings`, outside CI, extracted core, 2026-12-22, on the circuit of
+commit 0af2bad) are recorded in doc/crossings.rst. Every row is met at the three crossings
+except the two stretch rows on the switch gates' voltage, which reach 1.468 V at
+ss_cold_highv_lowr. At ff, 1.08 V, 85 C with wcs passives (ff_hot_lowv_highr) the balun error is
+0.08 dB and 0.20 degrees and HG rejection 42.65 dB, where 2.56 dB, 7.1 degrees and 33.6 dB
+missed before the CG headroom was mended, and the IF common mode is 0.533 V in HG, the lowest of
+any point run. The first `make crossings` of that day lost the `flow` bench at two crossings,
+because runs side by side removed each other's flow folder; flow/run.sh now works in its run
+folder under signoff, and the table comes from the second run.
+The `startup` log notes that the operating point of its ramped run, taken at VDD = 0,
+converged only through ngspice's transient fallback. That point is the powered-down start of
+the ramp, and the full-supply run it is judged against has a converged operating point at
+every corner.
 
 ## Drawn blocks
 
@@ -144,9 +170,9 @@ are drawn by hand in the script. `make layout` builds build/gds/*.gds, which is 
 
 | Block | Area | Matching | Own configuration and row |
 |---|---|---|---|
-| `lna` | 21,740 um2 | RLCG, RLCS and the first coupling resistors as 17 rppd units in one row with a dummy at each end. CG, FB and CS in one row over their loads | signoff/lna.toml, lna_nf (noise figure at 2.4 GHz) |
+| `lna` | 22,848 um2 | RLCG, RLCS and the first coupling resistors as 21 rppd units in one row with a dummy at each end. CG, FB and CS in one row over their loads | signoff/lna.toml, lna_nf (noise figure at 2.4 GHz) |
 | `balun` | 3,303 um2 | none needed | signoff/balun.toml, balun_s11_lg (LG S11) |
-| `bias` | 94,757 um2 | PMOS mirror units in one row with the master in the middle and a dummy at each end. Reference pair and NMOS replicas each in a row with dummies | signoff/bias.toml, bias_startup_lg (LG start-up) |
+| `bias` | 166,520 um2 | PMOS mirror units in one row with the master in the middle and a dummy at each end. Reference pair and NMOS replicas each in a row with dummies | signoff/bias.toml, bias_startup_lg (LG start-up) |
 
 Each configuration runs KLayout DRC with the kit's deck (zero errors), Magic extraction and
 netgen LVS, and its row on the extracted block inside the schematic front-end. The loss of every
@@ -169,16 +195,24 @@ resistance and capacitance about the IF common mode. It uses no event function.
 The `model` bench (`python3 -m model.bench`, a command bench with the blocks in its `cell` list)
 runs at each corner on signoff's own netlist, so the drawn blocks are simulated extracted. It
 simulates the transistors with the LO held at the switch gates (benches/model/small.sp and
-levels.sp), fits one model card a mode (model/fit.py), runs the model (behaviour.sp: a level
-sweep for P1dB, two tones for IIP3, and .noise), and compares it with two transistor conversion
-runs at -40 and -22 dBm (conversion.sp). It prints iip3_hg_dbm, p1db_lg_dbm, gain_error_db and
-compression_error_db, and writes the fitted cards and the model's curves into its run folder.
-It takes about 6 CPU minutes a corner.
+levels.sp), at the gate swing that the corner's own LO coupling gives, and fits one model card a
+mode (model/fit.py). It then fits the HG transconductance and its tanh knee to two transistor
+conversion runs with the LO running, at -30 and -16 dBm (conversion.sp), because the LO-held
+runs read the HG gain 0.36 to 0.84 dB high. It runs the model (behaviour.sp: a level sweep for
+P1dB, two tones for IIP3, and .noise) and compares it with two more running-LO transistor runs,
+at -40 and -22 dBm. It prints iip3_hg_dbm, p1db_lg_dbm, gain_error_db and compression_error_db,
+with the fit's own figures (held_lo_gain_excess_db and fit_running_miss_db among them), and
+writes the fitted cards and the model's curves into its run folder. Its transistor decks run
+side by side, one ngspice thread each.
 
-The planted fault tests/faults/if_load_half_width.patch draws both IF loads at half width. The
-IF common mode falls to 0.36 V at tt, the transistors still give 18.7 dB there, and the model,
-which cannot see the quad leave saturation with the LO held, reads 2.3 dB high, so
-model_agreement fails.
+The planted fault tests/faults/if_load_half_width.patch draws both IF loads at half width, so
+each drops about twice the intended 0.5 V. The IF common mode falls under the headroom that the
+HG pair and the switching quad need with the LO running, and row if_cm_hg fails. The fault is
+caught on the conversion bench's IF levels: in the CI run of commit 0af2bad the HG IF common
+mode fell to 0.39 V at tt and 0.27 V at ss_hot_highr, while HG gain still read 19.71 dB at tt.
+The fault moves the model's figures (at tt, in a model bench run on a patched copy, iip3_hg from
+-6.12 to -8.47 dBm and p1db_lg from -3.04 to -4.69 dBm), but the model, now fitted to the
+running-LO transistor runs, follows the lost gain, so model_agreement (0.003 dB) does not fail.
 
 ## Decoder
 
@@ -264,8 +298,7 @@ through a DC block. It sits near 0.3 V in HG and near 0.62 V in LG.
 Device sizes come from gm/ID tables that `sizing/gmid.py` sweeps from the kit's models at build
 time (build/gmid/, not committed). One script a block in sizing/ turns the budgets into sizes and
 prints them (`make sizing`). Junction areas are left to the kit's MOS subcircuit, which computes
-them for schematics (the CS device of the LNA, 156 um in 26 fingers, gets as = 31.4 pm² and
-ad = 29.6 pm²). Estimated wire loads sit on the nets between blocks in the top level.
+them for schematics (the CS device of the LNA is 168 um in 28 fingers). Estimated wire loads sit on the nets between blocks in the top level.
 
 ## Benches
 
@@ -283,12 +316,13 @@ reads the raw files where a figure needs numpy.
 | `stability` | AC 10 MHz to 50 GHz, Tian's double injection, source at 50 ohm, open and shorted | pm_lna_deg, pm_balun_deg, the same with _open and _short, and each loop's peak loop gain, crossings and gain margin | 17 s |
 | `startup` | transient 4 us, LG, LO held, against a run at full VDD | settle_ns | 11 s |
 | `powerdown` | transients with the LO running in HG, LG and power-down (8.5 ns each), then en turn-on in HG and LG with the LO held (6 us each) | idd_pd_ua, vmax_hg_v, vmax_lg_v, vmax_pd_v, junction_forward_mv, turnon_hg_ns, turnon_lg_ns, and rail_excess_mv printed | 69 s |
-| `model` | command: LO-held AC, noise and level runs, fit, model runs, two transistor conversion runs | iip3_hg_dbm, p1db_lg_dbm, gain_error_db, compression_error_db, and the fit's figures | 362 s in one process (3 min wall with its four transistor decks side by side) |
+| `model` | command: LO-held AC, noise and level runs, fit, two running-LO transistor conversion runs for the HG fit, model runs, two running-LO transistor conversion runs for the comparison | iip3_hg_dbm, p1db_lg_dbm, gain_error_db, compression_error_db, and the fit's figures | 362 s in one process with the two comparison runs (the two fit runs came later and were not timed; they run side by side with the others) |
 | `logic` | command: Icarus testbench and reset test, kit-cell decoder at tt, no corner | failures, reset_unknowns, checks, cell_mismatches | 4.5 s |
 | `flow` | command: stock OpenROAD flow to a routed layout, OpenSTA at the slow and fast corners, no corner | route_violations, slack_slow_ns, slack_fast_ns | 58 s |
 
-CPU times are benchmarks, not gates. Each is the user time of one `signoff sim` run at tt on the
-design machine with the three drawn blocks extracted, while two other simulations shared it
+CPU times are benchmarks, not gates, measured before the release changes of 2026-12-22 and not
+measured again since. Each is the user time of one `signoff sim` run at tt on the design machine
+with the three drawn blocks extracted, while two other simulations shared it
 (psrr and balun include their 30 mismatch seeds). The extracted netlists make the transient
 benches three to four times slower than the schematic.
 
