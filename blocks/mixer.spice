@@ -22,7 +22,7 @@ xrl2n gln vb_mlg vss rppd w=1u l=11.5u b=0
 * GM PAIRS
 * Each half is several instances, because the kit draws one length error per instance and
 * that error, not the area term, sets the halves' current ratio at L=0.13u.
-xmhp1 sp ghp vss vss sg13_lv_nmos w=6u l=0.13u ng=3            ; 15 fingers a half, 1.5 mA at gm/ID 8
+xmhp1 sp ghp vss vss sg13_lv_nmos w=6u l=0.13u ng=3            ; 15 fingers a half, 1.16 mA at tt at gm/ID 7.6
 xmhp2 sp ghp vss vss sg13_lv_nmos w=6u l=0.13u ng=3
 xmhp3 sp ghp vss vss sg13_lv_nmos w=6u l=0.13u ng=3
 xmhp4 sp ghp vss vss sg13_lv_nmos w=6u l=0.13u ng=3
@@ -32,7 +32,7 @@ xmhn2 sn ghn vss vss sg13_lv_nmos w=6u l=0.13u ng=3
 xmhn3 sn ghn vss vss sg13_lv_nmos w=6u l=0.13u ng=3
 xmhn4 sn ghn vss vss sg13_lv_nmos w=6u l=0.13u ng=3
 xmhn5 sn ghn vss vss sg13_lv_nmos w=6u l=0.13u ng=3
-xmlp1 sp glp vss vss sg13_lv_nmos w=5.5u l=0.18u ng=2           ; 14 fingers a half at 0.18 um, 1.5 mA at gm/ID 7
+xmlp1 sp glp vss vss sg13_lv_nmos w=5.5u l=0.18u ng=2           ; 14 fingers a half at 0.18 um, 1.16 mA at tt at gm/ID 8
 xmlp2 sp glp vss vss sg13_lv_nmos w=5.5u l=0.18u ng=2
 xmlp3 sp glp vss vss sg13_lv_nmos w=5.5u l=0.18u ng=2
 xmlp4 sp glp vss vss sg13_lv_nmos w=5.5u l=0.18u ng=2

@@ -44,7 +44,10 @@ path. Every other row, project rows and the three fast-hot rows included, is met
 corner on the extracted core, except two stretch rows on the switch gates' voltage (below). All
 four planted faults are caught, and the four budgets in `[[goal]]` are met (HG gain 17.87 dB
 against 17.5 dB, power 13.38 mW against 15 mW, noise figure 4.45 dB against 4.5 dB, and
-rejection under mismatch at tt 38.03 dB against 38 dB). In that run the spec check of orobal took 660 s and its three faults 636 s.
+rejection under mismatch at tt 38.03 dB against 38 dB). In that run the spec check of orobal took 660 s and its three faults 636 s. A second
+`.ci/run` on a clean clone of commit b0f21fb, which adds the records below and runs the flow in
+its signoff folder, gave the same four verdicts and a values.csv identical to this one, in
+25 min 7 s while one record run shared the machine.
 
 `signoff run --release` was run once on each configuration on 2026-12-22, on the circuit of
 commit 0af2bad in the working tree:
