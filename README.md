@@ -129,7 +129,7 @@ the circuit of commit 0af2bad, 2026-12-22):
 | HG IIP3 of the transistors at tt, two tones at -25 dBm | ≥ -10 dBm, and the model's -6.12 dBm within 1.5 dB | -6.26 dBm | `make two-tone CORNER=tt` (6 CPU minutes) | doc/records/two_tone_tt.txt |
 | HG IIP3 of the transistors at ss_hot_highr | ≥ -10 dBm, and the model's -6.67 dBm within 1.5 dB | -6.76 dBm | `make two-tone CORNER=ss_hot_highr` | doc/records/two_tone_ss_hot_highr.txt |
 | Supply rejection over 300 mismatch seeds at tt | none under 35 dB | worst 36.02 dB (HG, seed 100), none under 35 dB, 19 under 38 dB | `make psrr-seeds` | doc/records/psrr_seeds.txt |
-| LG start-up with the LO running at tt, 3 us, judged on means over each LO period | none, against startup_balun (1247 ns with the LO held) | 1344 ns, recorded before the release changes and not yet run again on this circuit | `make startup-lo` (about 3 CPU hours) | doc/records/startup_lo.txt |
+| LG start-up with the LO running at tt, 3 us, judged on means over each LO period | none, against startup_balun (1247 ns with the LO held) | 1243 ns (1344 ns before the release changes) | `make startup-lo` (about 3 CPU hours) | doc/records/startup_lo.txt |
 
 Budgets and margins (doc/design_notes.rst, Release margins):
 
