@@ -699,7 +699,8 @@ entry names the extracted core.
   at 1 MHz. Long and self-cascoded mirrors and a 3.8 pF line capacitor cut that to 2.4%, and
   ss_hot_highr reached 38.9 dB. But the self-cascode carried 34 uA, and HG gain at ss_hot_lowr
   fell to 17.39 dB. Two attempts that restored the current gave 33.65 and 33.53 dB again. The
-  row psrr_mismatch_hot stands in signoff/pending with 32.57 dB (extracted, seed 21; 32.61 dB after the xccsd change below).
+  row psrr_mismatch_hot stands in signoff/pending with 32.57 dB (extracted, seed 21; 32.61 dB
+  after the xccsd change below).
 * **Extracted phase after the mixer merge.** The CI run of commit 97e84e6 failed balun_phase
   at ff_cold (6.37 degrees) and balun_phase_fast_hot (6.58 degrees) on the extracted LNA, which
   the schematic gave as 3.52 and 3.98 degrees. Removing the extracted LNA's wire capacitances
@@ -716,9 +717,9 @@ entry names the extracted core.
   from 18.07 to 17.87 dB, and the noise figure there is 4.45 dB (extracted). The mismatch
   seeds run at ss_cold, outside the row, reach 1.05 dB (seed 1), so the ss_cold gain imbalance
   is the margin to watch when the mixer is drawn.
-* **Where the rejection tail comes from.** After the xccsd change the 30 seeds give 38.03 dB at
-  tt (the goal of 38 dB, met by 0.03 dB) and 32.61 dB at ss_hot_highr (seed 21, HG with lop
-  low, at 20 MHz; 3 of 30 seeds under 35 dB). On seed 21 each suspect node was tied to a
+* **Where the rejection tail comes from.** On the extracted core, after the xccsd change, the
+  30 seeds give 38.03 dB at tt (the goal of 38 dB, met by 0.03 dB) and 32.61 dB at
+  ss_hot_highr (seed 21, HG with lop low, at 20 MHz; 3 of 30 seeds under 35 dB). On seed 21 each suspect node was tied to a
   1 nF capacitor in a copy of the run: vb_lo (32.29 dB), vb_mhg (32.52 dB), the bleed gate to
   vdd (33.25 dB), the HG pair gates (35.82 dB), the LNA outputs (35.83 dB), and the gate of the
   on switches (39.07 dB). The switch gate carries half the supply ripple from vb_lo and the
