@@ -23,10 +23,12 @@ xcp pmir vdd cap_cmim w=10u l=10u
 * and holds over the resistor corners. A copy of the CG on vb_cg over a 6 kohm rppd then carries
 * that level over an rppd, so the LNA master current falls with the supply and with the rppd
 * corner, and the CG and CS load drops keep the CG drain headroom at 1.08 V with wcs resistors.
-* At 1.08 V the CG mirror is near triode and its current follows vdd, which put up to 0.43 V/V
-* on vb_cg. The CG and FB lines are therefore fed from their replicas through 50 kohm, so the
-* ripple is gone above 2 MHz.
-xlna_cg_mir lna_cg_sw pmir_lna vdd vdd sg13_lv_pmos w=16u l=1u ng=2    ; 50 uA, one PMOS unit
+* The CG and FB lines are fed from their replicas through 50 kohm, which keeps mirror ripple off
+* them above 2 MHz. The divider still puts 26% of the supply ripple on vb_cg at 1 MHz and 5.6% at
+* 20 MHz (tt), and that share is kept on purpose. It moves the input node and both LNA drains so
+* that the outputs ripple alike, and about 3 dB of the nominal rejection rests on it: with a
+* ripple-free divider the schematic gives 39.1 dB at tt against 42.3 dB.
+xlna_cg_mir lna_cg_sw pmir_lna vdd vdd sg13_lv_pmos w=40u l=1u ng=5    ; one PMOS unit, 58 uA at tt
 xlna_cg_sw lna_cg_ref hg_enb lna_cg_sw vdd sg13_lv_pmos w=16u l=0.13u ; opens the replica outside HG, 15 mV drop
 xlna_cg_rep lna_cg_ref lna_cg_ref lna_cg_src vss sg13_lv_nmos w=3.6u l=0.26u ng=1 ; one 3.6 um finger against the CG device's 84 um
 xlna_div_sw lna_div hg_enb vdd vdd sg13_lv_pmos w=8u l=0.13u   ; opens the divider outside HG
@@ -38,8 +40,10 @@ xlna_cg_c vb_cg vss cap_cmim w=20u l=20u
 
 * LNA MASTER
 xlna_in_rep pmir_lna vb_cg lna_in_src vss sg13_lv_nmos w=7.2u l=0.26u ng=2 ; copy of the CG replica
-xlna_in_rs lna_in_src vss vss rppd w=0.5u l=12.2u b=0                 ; sets the LNA master, 8 mA in HG at ss_hot_highr
-xlna_mp pmir_lna pmir_lna vdd vdd sg13_lv_pmos w=16u l=1u ng=2     ; master of the FB and CS units
+xlna_in_rs lna_in_src vss vss rppd w=0.5u l=11.4u b=0                 ; sets the LNA master, HG 8% over the turn-on floor at ss_hot_highr
+* The units are 40 um wide, so their VSG leaves the copy above 30 mV over its saturation voltage
+* at 1.08 V. At 16 um the copy sat in triode and the HG current hung on the supply.
+xlna_mp pmir_lna pmir_lna vdd vdd sg13_lv_pmos w=40u l=1u ng=5     ; master of the FB and CS units
 xlna_pu pmir_lna hg_en vdd vdd sg13_lv_pmos w=1u l=0.13u           ; parks pmir_lna at vdd outside HG
 xlna_mc pmir_lna vdd cap_cmim w=10u l=10u
 
@@ -53,22 +57,22 @@ xlna_start_sense lna_start vb_cg vss vss sg13_lv_nmos w=1u l=0.13u   ; releases 
 xlna_start_pu lna_start hg_enb vdd vdd sg13_lv_pmos w=0.5u l=5u     ; 2 to 5.5 uA in HG, against the sense device
 xlna_start_off lna_start hg_enb vss vss sg13_lv_nmos w=1u l=0.13u    ; holds the kick off outside HG
 
-xlna_fb_mir lna_fb_sw pmir_lna vdd vdd sg13_lv_pmos w=16u l=1u ng=2 ; 50 uA, one PMOS unit
+xlna_fb_mir lna_fb_sw pmir_lna vdd vdd sg13_lv_pmos w=40u l=1u ng=5 ; one PMOS unit
 xlna_fb_sw lna_fb_ref hg_enb lna_fb_sw vdd sg13_lv_pmos w=4u l=0.13u
-xlna_fb_rep lna_fb_ref lna_fb_ref vss vss sg13_lv_nmos w=1.14u l=0.18u ng=1 ; one finger of FB, 1:6 gives 0.25 mA at 0.3 V
+xlna_fb_rep lna_fb_ref lna_fb_ref vss vss sg13_lv_nmos w=1.14u l=0.18u ng=1 ; one finger of FB, 1:6 gives 0.29 mA at tt
 xlna_fb_rf lna_fb_ref vb_fb vss rppd w=0.5u l=95u b=0              ; 50 kohm, 1.6 MHz
 xlna_fb_off vb_fb hg_enb vss vss sg13_lv_nmos w=1u l=0.13u
 xlna_fb_c vb_fb vss cap_cmim w=36u l=36u                           ; 1.9 pF, AC ground for the FB gate resistors above 10 MHz
 
-xlna_cs_mir1 lna_cs_sw pmir_lna vdd vdd sg13_lv_pmos w=16u l=1u ng=2 ; 450 uA, nine PMOS units
-xlna_cs_mir2 lna_cs_sw pmir_lna vdd vdd sg13_lv_pmos w=16u l=1u ng=2
-xlna_cs_mir3 lna_cs_sw pmir_lna vdd vdd sg13_lv_pmos w=16u l=1u ng=2
-xlna_cs_mir4 lna_cs_sw pmir_lna vdd vdd sg13_lv_pmos w=16u l=1u ng=2
-xlna_cs_mir5 lna_cs_sw pmir_lna vdd vdd sg13_lv_pmos w=16u l=1u ng=2
-xlna_cs_mir6 lna_cs_sw pmir_lna vdd vdd sg13_lv_pmos w=16u l=1u ng=2
-xlna_cs_mir7 lna_cs_sw pmir_lna vdd vdd sg13_lv_pmos w=16u l=1u ng=2
-xlna_cs_mir8 lna_cs_sw pmir_lna vdd vdd sg13_lv_pmos w=16u l=1u ng=2
-xlna_cs_mir9 lna_cs_sw pmir_lna vdd vdd sg13_lv_pmos w=16u l=1u ng=2
+xlna_cs_mir1 lna_cs_sw pmir_lna vdd vdd sg13_lv_pmos w=40u l=1u ng=5 ; nine PMOS units, 0.52 mA at tt
+xlna_cs_mir2 lna_cs_sw pmir_lna vdd vdd sg13_lv_pmos w=40u l=1u ng=5
+xlna_cs_mir3 lna_cs_sw pmir_lna vdd vdd sg13_lv_pmos w=40u l=1u ng=5
+xlna_cs_mir4 lna_cs_sw pmir_lna vdd vdd sg13_lv_pmos w=40u l=1u ng=5
+xlna_cs_mir5 lna_cs_sw pmir_lna vdd vdd sg13_lv_pmos w=40u l=1u ng=5
+xlna_cs_mir6 lna_cs_sw pmir_lna vdd vdd sg13_lv_pmos w=40u l=1u ng=5
+xlna_cs_mir7 lna_cs_sw pmir_lna vdd vdd sg13_lv_pmos w=40u l=1u ng=5
+xlna_cs_mir8 lna_cs_sw pmir_lna vdd vdd sg13_lv_pmos w=40u l=1u ng=5
+xlna_cs_mir9 lna_cs_sw pmir_lna vdd vdd sg13_lv_pmos w=40u l=1u ng=5
 xlna_cs_sw vb_cs hg_enb lna_cs_sw vdd sg13_lv_pmos w=32u l=0.13u ng=4
 xlna_cs_rep vb_cs vb_cs vss vss sg13_lv_nmos w=12u l=0.13u ng=2    ; two whole CS fingers (1:14), so the CS current spreads no more than the CG current
 xlna_cs_off vb_cs hg_enb vss vss sg13_lv_nmos w=1u l=0.13u
@@ -78,7 +82,9 @@ xlna_cs_c vb_cs vss cap_cmim w=20u l=20u
 * The pair currents follow 1/rsil, so the IF drop of every load stays near 0.5 V over the rsil
 * corners and temperature instead of moving with them. The reference puts a PMOS unit's current
 * across an rppd, copies that voltage onto an rsil through a follower at the diode's current
-* density, and the rsil current feeds both replica lines. Every mirror whose drain is quiet while
+* density, and the rsil current feeds both replica lines. The follower lands 1 to 13% low over the
+* corners (6% at tt, 13% at ss_cold), so the pair current carries that tilt on top of 1/rsil.
+* Every mirror whose drain is quiet while
 * its source rides vdd is long or self-cascoded, because at L=1u each such stage passed 13%
 * of the supply ripple into its current and the stages added up on vb_mhg.
 xmix_rt_mir mix_rt_mc pmir vdd vdd sg13_lv_pmos w=32u l=1u ng=4    ; 50 uA, two units in series with the next
@@ -113,13 +119,18 @@ xmix_lg_c vb_mlg vss cap_cmim w=51u l=51u                           ; 3.8 pF
 * vb_lo sits one switch Vgs above a resistor copy of the pair drain at the LO crossing. The rsil
 * load over an rppd foot makes that drain level follow vdd and the rsil drop at half slope, so the
 * switch gates follow the IF level while the pairs keep their headroom.
+* Each mode has its own foot. In HG the short foot puts vb_lo about 90 mV lower, so the on
+* switches of a held LO state sit nearer saturation and pass less of the IF ripple to the pair
+* drains, where pair mismatch turned it differential. LG keeps the long foot, because its pair
+* current with the LO held would otherwise fall under the start-up floor at ss_hot_highr.
 xmix_lo_on1 mix_lo_top hg_enb vdd vdd sg13_lv_pmos w=4u l=0.13u    ; stack on in either mode
 xmix_lo_on2 mix_lo_top lg_enb vdd vdd sg13_lv_pmos w=4u l=0.13u
 xmix_lo_load mix_lo_top vb_lo vss rsil w=0.5u l=280u b=0            ; 3.8 kohm, 100 uA
 xmix_lo_sw vb_lo vb_lo mix_lo_foot vss sg13_lv_nmos w=6u l=0.13u ng=2 ; switch density at the crossing
-xmix_lo_foot mix_lo_foot mix_lo_gnd vss rppd w=1u l=12u b=0         ; 3.2 kohm
-xmix_lo_off1 mix_lo_gnd hg_en vss vss sg13_lv_nmos w=8u l=0.13u      ; opens the foot with both modes off
-xmix_lo_off2 mix_lo_gnd lg_en vss vss sg13_lv_nmos w=8u l=0.13u
+xmix_lo_foot_hg mix_lo_foot mix_lo_ghg vss rppd w=1u l=4u b=0       ; 1.1 kohm
+xmix_lo_foot_lg mix_lo_foot mix_lo_glg vss rppd w=1u l=12u b=0      ; 3.2 kohm
+xmix_lo_off1 mix_lo_ghg hg_en vss vss sg13_lv_nmos w=8u l=0.13u      ; opens the feet with both modes off
+xmix_lo_off2 mix_lo_glg lg_en vss vss sg13_lv_nmos w=8u l=0.13u
 xmix_lo_c vb_lo vss cap_cmim w=30u l=30u
 
 * Park divider, 6 uA, holds vb_lo near vdd/2 with both modes off because the LO may keep running

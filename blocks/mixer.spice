@@ -22,7 +22,7 @@ xrl2n gln vb_mlg vss rppd w=1u l=11.5u b=0
 * GM PAIRS
 * Each half is several instances, because the kit draws one length error per instance and
 * that error, not the area term, sets the halves' current ratio at L=0.13u.
-xmhp1 sp ghp vss vss sg13_lv_nmos w=6u l=0.13u ng=3            ; 15 fingers a half, 1.16 mA at tt at gm/ID 7.6
+xmhp1 sp ghp vss vss sg13_lv_nmos w=6u l=0.13u ng=3            ; 15 fingers a half, at tt 1.16 mA at the LO crossing (gm/ID 7.6) and 1.4 mA with one switch on
 xmhp2 sp ghp vss vss sg13_lv_nmos w=6u l=0.13u ng=3
 xmhp3 sp ghp vss vss sg13_lv_nmos w=6u l=0.13u ng=3
 xmhp4 sp ghp vss vss sg13_lv_nmos w=6u l=0.13u ng=3
@@ -32,7 +32,7 @@ xmhn2 sn ghn vss vss sg13_lv_nmos w=6u l=0.13u ng=3
 xmhn3 sn ghn vss vss sg13_lv_nmos w=6u l=0.13u ng=3
 xmhn4 sn ghn vss vss sg13_lv_nmos w=6u l=0.13u ng=3
 xmhn5 sn ghn vss vss sg13_lv_nmos w=6u l=0.13u ng=3
-xmlp1 sp glp vss vss sg13_lv_nmos w=5.5u l=0.18u ng=2           ; 14 fingers a half at 0.18 um, 1.16 mA at tt at gm/ID 8
+xmlp1 sp glp vss vss sg13_lv_nmos w=5.5u l=0.18u ng=2           ; 14 fingers a half at 0.18 um, 1.12 mA at the LO crossing at tt (gm/ID 7.9)
 xmlp2 sp glp vss vss sg13_lv_nmos w=5.5u l=0.18u ng=2
 xmlp3 sp glp vss vss sg13_lv_nmos w=5.5u l=0.18u ng=2
 xmlp4 sp glp vss vss sg13_lv_nmos w=5.5u l=0.18u ng=2
@@ -54,21 +54,32 @@ xrop glop vb_lo vss rppd w=1u l=19u b=0                      ; 5 kohm, 5 ns sett
 xron glon vb_lo vss rppd w=1u l=19u b=0
 
 * SWITCHING QUAD
-xs1 ifp glop sp vss sg13_lv_nmos w=30u l=0.13u ng=10          ; 1.1 mA at gm/ID 8 when on
+xs1 ifp glop sp vss sg13_lv_nmos w=30u l=0.13u ng=10          ; 1.4 mA when on at tt
 xs2 ifn glon sp vss sg13_lv_nmos w=30u l=0.13u ng=10
 xs3 ifn glop sn vss sg13_lv_nmos w=30u l=0.13u ng=10
 xs4 ifp glon sn vss sg13_lv_nmos w=30u l=0.13u ng=10
 
 * BLEED
-* A fifth of the active pair's current reaches the IF nodes from PMOS sources, so the loads
-* carry less than the pair and the IF level keeps its headroom at the pair current that the
-* gain and, in LG, the start-up floor need. The references are single pair fingers on the pair
-* gate lines, so the bleed follows the pair over the corners and is off with its mode.
+* PMOS sources carry about a quarter of the active pair's current past the loads, so the loads
+* carry less than the pair and the IF level keeps its headroom at the pair current that the gain
+* and, in LG, the start-up floor need. The references are single pair fingers on the pair gate
+* lines, so the bleed follows the pair over the corners and is off with its mode.
+* Each source has an rppd under it, four units against the diode's one, so its noise current at
+* tt is that of an 860 ohm resistor, where the plain source matched 280 ohm beside the 420 ohm load.
 xbl_hg bl_g vb_mhg vss vss sg13_lv_nmos w=2u l=0.13u ng=1        ; one HG pair finger
 xbl_lg bl_g vb_mlg vss vss sg13_lv_nmos w=2.75u l=0.18u ng=1     ; one LG pair finger
-xbl_dio bl_g bl_g vdd vdd sg13_lv_pmos w=20u l=0.5u ng=5          ; five units of 4u
-xbl_p ifp bl_g vdd vdd sg13_lv_pmos w=60u l=0.5u ng=15             ; three times the diode
-xbl_n ifn bl_g vdd vdd sg13_lv_pmos w=60u l=0.5u ng=15
+xbl_dio bl_g bl_g bl_ds vdd sg13_lv_pmos w=24u l=0.5u ng=6        ; six units of 4u
+xbl_rd vdd bl_ds vss rppd w=1u l=10u b=0                         ; 2.6 kohm degeneration unit
+xbl_p ifp bl_g blp_s vdd sg13_lv_pmos w=96u l=0.5u ng=24          ; four times the diode
+xbl_rp1 vdd blp_s vss rppd w=1u l=10u b=0                        ; four units, 0.22 V at tt
+xbl_rp2 vdd blp_s vss rppd w=1u l=10u b=0
+xbl_rp3 vdd blp_s vss rppd w=1u l=10u b=0
+xbl_rp4 vdd blp_s vss rppd w=1u l=10u b=0
+xbl_n ifn bl_g bln_s vdd sg13_lv_pmos w=96u l=0.5u ng=24
+xbl_rn1 vdd bln_s vss rppd w=1u l=10u b=0
+xbl_rn2 vdd bln_s vss rppd w=1u l=10u b=0
+xbl_rn3 vdd bln_s vss rppd w=1u l=10u b=0
+xbl_rn4 vdd bln_s vss rppd w=1u l=10u b=0
 xbl_c bl_g vdd cap_cmim w=10u l=10u
 
 * LOADS

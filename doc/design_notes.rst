@@ -692,7 +692,7 @@ entry names the extracted core.
   565 ohm over the corners. The IF drop therefore ran from 0.32 to 0.61 V: the cold low-R
   corners lost gain and the hot high-R corners lost headroom (LG IF common mode 0.29 V at the
   crossing). The pair currents now follow 1/rsil through an rppd-to-rsil reference. The HG pair
-  is 30 um a half, and PMOS bleeds carry a fifth of the pair current past the loads. HG gain is
+  is 30 um a half, and PMOS bleeds carry a quarter of the pair current past the loads. HG gain is
   at least 18.07 dB extracted, and the IF common mode is at least 0.57 V in both modes.
 * **Bias line ripple under mismatch.** With the pair halves split into instances, 30 seeds
   gave 37.6 dB at tt and 32.6 dB at ss_hot_highr, because vb_mhg carried 6% of the supply ripple
@@ -729,6 +729,79 @@ entry names the extracted core.
 * **Model held at tt's swing.** The held LO swing was 0.483 V at every corner, and the HG
   compression was fitted with the LO held. The held swing now comes from each corner's
   coupling, and HG gm and knee are fitted to running-LO conversion runs at -30 and -16 dBm.
+
+Front-end repairs
+-----------------
+
+These entries come from ``signoff sim`` runs on 2026-12-22 and 2026-12-23 with the LNA, balun
+and bias extracted and the mixer as a schematic, unless an entry says otherwise. Mismatch tails
+are compared over 120 seeds at ss_hot_highr (``signoff sim signoff/orobal.toml psrr --corner
+ss_hot_highr --samples 120``), because adding a device reorders the draws of the row's 30.
+
+* **The switch gates are not the path of the rejection tail.** The entry above reports that tying
+  the on-switch gate to 1 nF gave 39.07 dB on seed 21. Repeated on the landed circuit (seed 21,
+  HG, lop low), 1 nF on the on-switch gate gives 32.21 dB, and 1 nF on both quad gates 32.21 dB,
+  so quieting the gates cannot mend the row. The gates carry 23% of the ripple at 20 MHz, but the
+  on switches of a held state sit in triode (0.12 V across them at ss_hot_highr), so each pair
+  drain follows its IF node more than its gate.
+* **Where the tail comes from.** A linear sensitivity run (each MOS of the mixer and the LNA moved
+  by one sigma of the kit's mismatch model in turn, the complex IF vectors summed over random
+  draws) puts most of it on the HG pair's threshold draws. A pair offset sets the two IF nodes a
+  few mV apart, and the share of the IF's supply ripple (0.9 V/V at 20 MHz) that each triode
+  switch passes to its pair drain, and that the pair's output conductance turns into current,
+  depends on that level. A 17 uA DC current drawn from one IF node alone moved the differential
+  ripple at 1 MHz by 2.4e-3 of the supply, as much as one sigma of the threshold of one pair
+  instance. Lifting both IF levels takes the switches toward saturation: ideal 300 uA sources into
+  both IF nodes gave 36.37 dB over the row's 30 seeds, and 400 uA gave 38.06 dB. The bleeds cannot
+  carry that much within their headroom at ss_hot_lowr without leaving saturation and loading the
+  IF (17.55 dB of HG gain there with 0.47 mA bleeds).
+* **Attempt 1, single-finger pair instances.** Each HG pair half as 15 one-finger instances, which
+  averages the per-instance length draws: 29.79 dB over the row's 30 seeds, 8 under 35 dB. The
+  length draws were not the main term. Rejected.
+* **Attempt 2, a narrower quad.** Switches of 20 um and 15 um sit less deep in triode and gave
+  34.06 and 35.09 dB over the 30 seeds, but HG gain at ss_hot_lowr fell to 17.48 and 17.02 dB,
+  under the 17.5 dB goal, because they commutate more slowly. The 20 um quad with 441 ohm loads, 2
+  kohm second coupling sections and a larger bleed gave 34.90 dB at 17.55 dB and 0.2 dB more
+  front-end noise. Rejected.
+* **Attempt 3, a lower vb_lo in HG.** The vb_lo stack has a foot of its own in each mode, and the
+  HG foot is 1.1 kohm in place of 3.2 kohm, so vb_lo sits 85 to 90 mV lower in HG and the on
+  switches of a held state run nearer saturation. On the schematic the 30 seeds went from 34.06 to
+  36.28 dB with a 1.33 kohm foot for both modes, at 0.14 dB of HG gain at ss_hot_lowr, but LG
+  start-up never settled at ss_hot_highr, because the LG pair current with the LO held fell under
+  the start-up floor. LG keeps the 3.2 kohm foot. Over 120 seeds at ss_hot_highr, 22 fall under 35
+  dB before this change and 5 on the final circuit (24 on the landed circuit), with the worst at
+  32.63 dB. The change is kept. The row's own 30 seeds give 32.63 dB (seed 14, HG, lop low), and 2
+  of them fall under 35 dB. On seed 14 the pair gates tied to 1 nF give 35.59 dB and the LNA
+  outputs tied 35.53 dB, so the LNA's differential ripple and the mixer's own term each leave it
+  near 35.5 dB, and a shorter HG foot (0.5 kohm) still gives only 34.31 dB there. The row stays in
+  signoff/pending.
+* **IF bleeds.** Each bleed was a plain PMOS at 0.28 mA (gm/ID 7.6) whose noise current matched a
+  277 ohm resistor beside the 420 ohm load (``frontend_noise`` device breakdown at tt). Each
+  source now sits on four 2.6 kohm rppd units against one under a diode of a quarter the width, at
+  0.34 mA and 0.22 V of drop at tt, and matches an 858 ohm resistor. The front-end noise estimate
+  fell by 0.28 dB at tt and ss_hot_lowr (``frontend_noise``). A first try with 0.47 mA bleeds over
+  260 ohm lifted the IF level 0.09 V, but the bleeds then ran near triode (0.17 V across them
+  against a saturation voltage of 0.27 V at tt with the LO held at the pins) and HG gain at
+  ss_hot_lowr fell to 17.55 dB.
+* **IF offset.** The front-end noise bench prints the differential IF level in both held LO
+  states. The pair's offset changes sign with the state, so their mean stands for the offset with
+  the LO running. Over 30 seeds at tt the landed circuit gave 1.76 mV, and a sensitivity run at tt
+  on this circuit puts 0.17 mV a sigma on each quad switch's threshold, 0.11 mV on each switch
+  length and 0.10 mV on each degenerated bleed, about 0.46 mV in all. The bleeds were not the main
+  term.
+* **LNA master in triode.** The master's NMOS copy sat 0.15 V across against 0.17 V of saturation
+  voltage at ss_hot_highr, and HG drew 8.06 mA against the turn-on floor of 7.92 mA. The LNA's
+  PMOS units went from 16 um to 40 um (gm/ID near 10), so their VSG is 0.1 V lower and the copy
+  keeps 24 mV or more over its saturation voltage at 1.08 V. The HG current then rose 3% at
+  ss_hot_highr, and the lower HG vb_lo took 0.3 mA of mixer current back. The master's rppd went
+  from 12.2 um to 11.4 um, and HG now draws 6.9% over the floor at ss_hot_highr (project row
+  current_margin_hg, at least 5%). The bias layout's resistor row had to swap two resistors,
+  because the shorter rppd put two risers 0.4 um apart.
+* **Comments against the circuit.** The LNA comment gave 4% of the supply ripple on vb_cg. The
+  bias divider puts 26% on it at 1 MHz and 5.6% at 20 MHz (tt), and with a ripple-free divider the
+  schematic gives 39.09 dB at tt against 42.33 dB, so about 3 dB of the nominal rejection rests on
+  that path. It is kept and the comments say so. The mixer-line follower copies its rppd voltage 1
+  to 13% low (6% at tt), and the bleed is 0.22 to 0.24 of the pair current.
 
 Crossings
 ---------

@@ -5,7 +5,8 @@ The plan was reviewed before any design work, and the first-cut circuit again be
 margins were closed and its core drawn. Each finding below was shown with a concrete failing
 case. The last column says which run or test covers the finding today, and which part it still
 waits for. DR1 to DR13 are findings on the plan, LR1 to LR5 on the first-cut circuit, RR1 to
-RR9 on the signed-off front-end, and QR1 to QR5 on the plan of the quadrature receiver.
+RR9 on the signed-off front-end, QR1 to QR5 on the plan of the quadrature receiver, and RL3 and
+RL6 to RL9 on the released front-end.
 
 .. list-table::
    :header-rows: 1
@@ -190,7 +191,7 @@ RR9 on the signed-off front-end, and QR1 to QR5 on the plan of the quadrature re
      - The LG IF common mode fell to 0.32 V at one corner, and half-width IF loads were caught
        by no row that looks at headroom.
      - The pair currents follow 1/rsil through a load-tracking reference, and PMOS bleeds carry
-       a fifth of the pair current past the loads, so the IF drop stays near 0.5 V.
+       a quarter of the pair current past the loads, so the IF drop stays near 0.5 V.
      - Project rows if_cm_hg and if_cm_lg (0.5 V), and the planted fault if_load_half_width,
        now aimed at if_cm_hg.
    * - RR4
@@ -279,3 +280,52 @@ RR9 on the signed-off front-end, and QR1 to QR5 on the plan of the quadrature re
      - Count from measured times, run ``conversion_iq`` in HG only in CI, and run divider
        start-up on the divider deck with a 100 ns ramp.
      - Waits for the quadrature receiver (CI time in the README).
+   * - RL3
+     - medium
+     - psrr_mismatch_hot stayed at 32.61 dB (seed 21, HG, 20 MHz), and the recorded analysis put
+       the tail on the ripple of the on-switch gates.
+     - Tying both quad gates to 1 nF gave 32.21 dB on seed 21, so the gates are not the path.
+       The tail comes from pair offsets that move the IF levels, on which the ripple that each
+       triode switch passes to its pair drain depends. HG has its own vb_lo foot, 85 to 90 mV
+       lower, so the held on switches run nearer saturation, and the bleeds are degenerated.
+       Over 120 seeds at ss_hot_highr 5 fall under 35 dB against 24 on the landed circuit. The
+       row's 30 seeds still give 32.63 dB after three further attempts (design notes, Front-end
+       repairs), so it stays in signoff/pending.
+     - Project row psrr_mismatch_hot, the 120-seed runs in the design notes, and the goal
+       spec.psrr_mismatch (38 dB at tt).
+   * - RL6
+     - medium
+     - The undegenerated PMOS bleeds put the noise of a 277 ohm resistor on each IF node beside
+       the 420 ohm load, which no row saw.
+     - Each bleed sits on four 2.6 kohm rppd units (a quarter of that under its diode) and now
+       matches an 858 ohm resistor. A front-end noise estimate runs at every corner.
+     - Project row nf_frontend (``frontend_noise``: the noise factor at the HG gates plus the
+       white IF noise with the LO held, over the square-wave conversion gain, NMOS flicker left
+       out), whose text says that it is an estimate.
+   * - RL7
+     - low
+     - HG drew 8.07 mA at ss_hot_highr against the 7.92 mA turn-on floor, by a resistor trimmed
+       to it, and the master's copy sat in triode.
+     - LNA PMOS units of 40 um (VSG 0.1 V lower), so the copy keeps 24 mV or more over its
+       saturation voltage at 1.08 V, and the master's rppd set for a margin of 5% or more.
+     - Project rows current_margin_hg and current_margin_lg (at least 5%), printed by
+       ``powerdown``.
+   * - RL8
+     - low
+     - vb_cg carries 26% of the ripple at 1 MHz and 5.6% at 20 MHz, not the 4% of the LNA's
+       comment, and about 4 dB of the nominal rejection rests on the divider.
+     - The path is kept on purpose, and the comments in the LNA and bias give the true shares
+       and the 3.2 dB that a ripple-free divider costs at tt (39.09 against 42.33 dB,
+       schematic).
+     - Row psrr at every corner.
+   * - RL9
+     - low
+     - The bleed comment gave a fifth of the pair current for a quarter, the mixer-line follower
+       copies its rppd voltage 6 to 13% low, and the IF offset at 30 seeds (1.75 mV) was not
+       budgeted.
+     - True comments in the mixer and bias. The degenerated diode puts the bleed reference's
+       drain at 0.36 V at tt (0.60 V before). No self-cascode was added under it, since the
+       bleed share only sets the IF level, which rows if_cm_hg and if_cm_lg hold. The IF offset,
+       the mean of both held LO states, is a project row at 30 seeds and a datasheet line, and a
+       sensitivity run puts most of it on the quad, not the bleeds.
+     - Project row if_offset (3 mV, 30 seeds at tt) and the datasheet's IF offset line.

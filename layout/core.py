@@ -272,17 +272,17 @@ def bias(library):
     channels = []       # per band: (track base y, drops as (net, x, y, layer))
 
     # DEVICE TABLE
-    # MOS rows as (PCell, drain, gate, source). Every LNA mirror unit is one w=16u ng=2 PCell on
+    # MOS rows as (PCell, drain, gate, source). Every LNA mirror unit is one w=40u ng=5 PCell on
     # pmir_lna, and the units alternate about the two masters xmp0 and xlna_mp. The mixer lines
     # left this row for their own long mirror, and dummies hold their places.
     def unit(drain):
-        return ("punit", drain, "pmir_lna", "vdd")
+        return ("plna", drain, "pmir_lna", "vdd")
 
-    p_dummy = ("punit", "vdd", "vdd", "vdd")
+    p_dummy = ("plna", "vdd", "vdd", "vdd")
     mirror = [unit("lna_cs_sw"), p_dummy, unit("lna_cs_sw"), p_dummy,
               unit("lna_cs_sw"), unit("lna_cg_sw"), unit("lna_cs_sw"),
               ("punit", "pmir", "pmir", "vdd"),                      # xmp0
-              ("punit", "pmir_lna", "pmir_lna", "vdd"),              # xlna_mp
+              ("plna", "pmir_lna", "pmir_lna", "vdd"),               # xlna_mp
               unit("lna_cs_sw"), unit("lna_fb_sw"), unit("lna_cs_sw"), p_dummy,
               unit("lna_cs_sw"), p_dummy, unit("lna_cs_sw"), unit("lna_cs_sw")]
     pmos_row = ([p_dummy] + mirror + [p_dummy,
@@ -336,16 +336,16 @@ def bias(library):
                 ("ncas", "mix_lg_ref", "mix_lg_ref", "mix_lg_x"),    # xmix_lg_cas
                 ("nsw1", "vb_mlg", "lg_enb", "vss"), "ptap",         # xmix_lg_off
                 ("nlo_sw", "vb_lo", "vb_lo", "mix_lo_foot"),         # xmix_lo_sw
-                ("nlo_off", "mix_lo_gnd", "hg_en", "vss"),           # xmix_lo_off1
-                ("nlo_off", "mix_lo_gnd", "lg_en", "vss"), "ptap",   # xmix_lo_off2
+                ("nlo_off", "mix_lo_ghg", "hg_en", "vss"),           # xmix_lo_off1
+                ("nlo_off", "mix_lo_glg", "lg_en", "vss"), "ptap",   # xmix_lo_off2
                 ("nbal_sw", "vb_bal", "lg_en", "bal_sw"), "ptap",    # xbal_sw
                 ("nrt_dio", "mix_rt_g", "mix_rt_g", "mix_rt_p"),     # xmix_rt_dio
                 ("nrt_fol", "mix_rt_d", "mix_rt_g", "mix_rt_s")]     # xmix_rt_fol
 
     resistors = [("rdiv_lo", "lna_cg_src", "vss"),                   # xlna_div_lo
-                 ("rfoot", "mix_lo_foot", "mix_lo_gnd"),             # xmix_lo_foot
-                 ("rin", "lna_in_src", "vss"),                       # xlna_in_rs
+                 ("rfoot", "mix_lo_foot", "mix_lo_glg"),             # xmix_lo_foot_lg
                  ("rdiv_hi", "lna_div", "lna_cg_src"),               # xlna_div_hi
+                 ("rin", "lna_in_src", "vss"),                       # xlna_in_rs
                  ("r95", "lna_cg_ref", "vb_cg"),                     # xlna_cg_rf
                  ("r95", "lna_fb_ref", "vb_fb"),                     # xlna_fb_rf
                  ("r47", "mix_hg_ref", "vb_mhg"),                    # xmix_hg_rf
@@ -354,7 +354,8 @@ def bias(library):
                  ("rrt_s", "mix_rt_s", "vss"),                       # xmix_rt_rs
                  ("r190", "vdd", "vb_lo"),                           # xmix_lo_park_hi
                  ("r190", "vb_lo", "vss"),                           # xmix_lo_park_lo
-                 ("rload", "mix_lo_top", "vb_lo")]                   # xmix_lo_load
+                 ("rload", "mix_lo_top", "vb_lo"),                   # xmix_lo_load
+                 ("rfoot_hg", "mix_lo_foot", "mix_lo_ghg")]          # xmix_lo_foot_hg
 
     # Every bottom plate (Metal5) sits on vss or vdd, where its capacitance to substrate is supply
     # decoupling and loads no bias line.

@@ -18,6 +18,8 @@ PARAMETERS = [
     ("S11, HG", "s11", "s11_hg_db", "dB", "worst over 0.4 to 2.4 GHz, with pad", "extracted core"),
     ("S11, LG", "s11", "s11_lg_db", "dB", "worst over 0.4 to 2.4 GHz, with pad", "extracted core"),
     ("LNA noise figure", "lna_noise", "nf_db", "dB", "2.4 GHz, HG, .noise estimate", "extracted core"),
+    ("Front-end noise figure", "frontend_noise", "nf_fe_db", "dB",
+     "2.42 GHz, HG, DSB, .noise estimate with the LO held", "extracted core"),
     ("LNA gain imbalance", "balun", "gain_imbalance_db", "dB", "2.4 GHz, HG", "extracted core"),
     ("LNA phase error", "balun", "phase_error_deg", "deg", "2.4 GHz, HG", "extracted core"),
     ("Supply rejection", "psrr", "rejection_db", "dB",
@@ -35,6 +37,13 @@ PARAMETERS = [
     ("Turn-on, LG", "powerdown", "turnon_lg_ns", "ns", "en rising, LO held", "extracted core"),
     ("Start-up, LG", "startup", "settle_ns", "ns", "VDD ramped over 1 us, LO held", "extracted core"),
 ]
+
+# Figures whose maximum is taken over the mismatch samples at tt; Typ is the nominal run.
+SAMPLED = [
+    ("IF offset, HG", "frontend_noise", "if_offset_mv", "mV",
+     "LO running, worst of the mismatch seeds at tt", "extracted core"),
+]
+SAMPLES = 30
 
 LOGS = ("post.log", "command.log", "run.log")
 FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
@@ -69,6 +78,23 @@ def collect(run):
     return found
 
 
+def collect_sampled(run):
+    """Nominal tt figure and the largest over the tt mismatch samples; a missing sample fails."""
+    spec = run / "spec"
+    found = {}
+    for label, bench, figure, *_ in SAMPLED:
+        values = []
+        for folder in [spec / bench / "tt"] + [spec / bench / f"tt_sample_{n}" for n in range(1, SAMPLES + 1)]:
+            if not folder.is_dir():
+                raise FileNotFoundError(f"{folder} is missing")
+            figures = printed(folder)
+            if figure not in figures:
+                raise KeyError(f"{bench} printed no {figure} in {folder.name}")
+            values.append(figures[figure])
+        found[(bench, figure)] = (values[0], max(values[1:]))
+    return found
+
+
 def cell(value):
     return f"{value:.4g}" if abs(value) < 1000 else f"{value:.0f}"
 
@@ -84,6 +110,10 @@ def characteristics(run, caption):
         lines += [f"   * - {label}", f"     - {conditions}", f"     - {cell(min(values))}",
                   f"     - {cell(found[(bench, figure, 'tt')])}", f"     - {cell(max(values))}",
                   f"     - {unit}", f"     - {source}"]
+    for (label, bench, figure, unit, conditions, source), (typical, worst) in zip(
+            SAMPLED, collect_sampled(run).values()):
+        lines += [f"   * - {label}", f"     - {conditions}", "     -", f"     - {cell(typical)}",
+                  f"     - {cell(worst)}", f"     - {unit}", f"     - {source}"]
     return "\n".join(lines) + "\n"
 
 

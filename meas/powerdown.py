@@ -310,6 +310,13 @@ def turn_on_time(time, current, enable, reference_time, reference_current, vdd, 
     return float(time[-1]) if settled is None else settled - edge
 
 
+def current_margin(current, floor_ma):
+    """Enabled supply current over the settling floor, in percent."""
+    if floor_ma <= 0 or not np.isfinite(current):
+        raise ValueError(f"current {current} A against a floor of {floor_ma} mA")
+    return 100.0 * (1e3 * current / floor_ma - 1.0)
+
+
 # MEASUREMENT
 def measure(parser):
     parser.add_argument("--deck", default="run.sp")
@@ -360,9 +367,12 @@ def measure(parser):
                                reference.scale.real, -reference["i(vdd)"].real,
                                options.vdd, CURRENT_FLOOR * 1e-3 * budget)
         final = -reference["i(vdd)"].real[-1]
+        floor = CURRENT_FLOOR * budget
         state = "never settled, run length" if settled == on.scale.real[-1] else "settled"
-        print(f"turn-on {mode}: {state} {1e9 * settled:.1f} ns, enabled current {1e3 * final:.3f} mA")
+        print(f"turn-on {mode}: {state} {1e9 * settled:.1f} ns, enabled current {1e3 * final:.3f} mA "
+              f"against a floor of {floor:.3f} mA")
         figures[f"turnon_{mode}_ns"] = 1e9 * settled
+        figures[f"margin_{mode}_pct"] = current_margin(final, floor)
     return figures
 
 

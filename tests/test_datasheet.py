@@ -4,7 +4,7 @@ from meas import datasheet
 from meas.table import CORNERS
 
 
-def fake_run(root, skip=None, garble=None):
+def fake_run(root, skip=None, garble=None, samples=datasheet.SAMPLES):
     for _, bench, figure, *_ in datasheet.PARAMETERS:
         for index, corner in enumerate(CORNERS):
             folder = root / "spec" / bench / corner
@@ -13,6 +13,14 @@ def fake_run(root, skip=None, garble=None):
                 continue
             value = "n/a" if (bench, figure, corner) == garble else f"{10 + index:.6g}"
             with open(folder / "post.log", "a") as stream:
+                stream.write(f"{figure} = {value}\n")
+    # samples hold 1 to 30 in a scrambled order, with the nominal run at 0.5
+    for _, bench, figure, *_ in datasheet.SAMPLED:
+        for index in range(samples + 1):
+            folder = root / "spec" / bench / ("tt" if index == 0 else f"tt_sample_{index}")
+            folder.mkdir(parents=True, exist_ok=True)
+            value = 0.5 if index == 0 else (7 * index) % 31
+            with open(folder / "run.log", "a") as stream:
                 stream.write(f"{figure} = {value}\n")
     return root
 
@@ -48,3 +56,14 @@ def test_a_garbled_figure_fails(tmp_path):
 def test_a_missing_corner_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         datasheet.characteristics(tmp_path, "a test run")
+
+
+def test_sampled_row_takes_the_worst_seed(tmp_path):
+    lines = datasheet.characteristics(fake_run(tmp_path), "a test run").splitlines()
+    first = lines.index("   * - IF offset, HG")
+    assert lines[first + 2:first + 5] == ["     -", "     - 0.5", "     - 30"]
+
+
+def test_a_missing_sample_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        datasheet.characteristics(fake_run(tmp_path, samples=29), "a test run")

@@ -41,6 +41,8 @@ def test_known_case(run_case):
     assert values["idd_pd_ua"] == pytest.approx(50, abs=0.1)
     assert values["turnon_hg_ns"] == pytest.approx(settled_ns(200, 10), abs=1.5)
     assert values["turnon_lg_ns"] == pytest.approx(settled_ns(100, 4), abs=1.5)
+    assert values["margin_hg_pct"] == pytest.approx(100 * (10.05 / 8.0 - 1), abs=0.05)
+    assert values["margin_lg_pct"] == pytest.approx(100 * (4.05 / 3.52 - 1), abs=0.05)
     assert "hg: 1.3000 V across xdut.xmixer.xsw (g-b)" in result.stdout
     assert "lg: 1.3500 V across xdut.xpull (1-2)" in result.stdout
     assert "150.00 mV below vss at xdut.sub" in result.stdout
@@ -69,6 +71,19 @@ def test_dead_turn_on_below_floor_prints_run_length(run_case):
     values = figures(post(run_case(CASE, ("ion_hg=10m", "ion_hg=1m"))))
     assert values["turnon_hg_ns"] == pytest.approx(2000)
     assert values["turnon_lg_ns"] == pytest.approx(settled_ns(100, 4), abs=1.5)
+
+
+def test_margin_sign_and_scale():
+    assert powerdown.current_margin(8.4e-3, 8.0) == pytest.approx(5.0)
+    assert powerdown.current_margin(7.6e-3, 8.0) == pytest.approx(-5.0)
+    assert powerdown.current_margin(16e-3, 8.0) == pytest.approx(100.0)
+
+
+def test_margin_without_a_current_fails():
+    with pytest.raises(ValueError):
+        powerdown.current_margin(float("nan"), 8.0)
+    with pytest.raises(ValueError):
+        powerdown.current_margin(8e-3, 0.0)
 
 
 # BROKEN INPUTS
