@@ -24,11 +24,11 @@ xcp pmir vdd cap_cmim w=10u l=10u
 * that level over an rppd, so the LNA master current falls with the supply and with the rppd
 * corner, and the CG and CS load drops keep the CG drain headroom at 1.08 V with wcs resistors.
 * The CG and FB lines are fed from their replicas through 50 kohm, which keeps mirror ripple off
-* them above 2 MHz. The divider still puts 26% of the supply ripple on vb_cg at 1 MHz and 5.6% at
+* them above 2 MHz. The divider still puts 27% of the supply ripple on vb_cg at 1 MHz and 6.1% at
 * 20 MHz (tt), and that share is kept on purpose. It moves the input node and both LNA drains so
-* that the outputs ripple alike, and about 3 dB of the nominal rejection rests on it: with a
-* ripple-free divider the schematic gives 39.1 dB at tt against 42.3 dB.
-xlna_cg_mir lna_cg_sw pmir_lna vdd vdd sg13_lv_pmos w=40u l=1u ng=5    ; one PMOS unit, 58 uA at tt
+* that the outputs ripple alike, and about 4 dB of the nominal rejection rests on it: with a
+* ripple-free divider the schematic gives 39.8 dB at tt against 43.6 dB.
+xlna_cg_mir lna_cg_sw pmir_lna vdd vdd sg13_lv_pmos w=40u l=1u ng=5    ; one PMOS unit, 60 uA at tt
 xlna_cg_sw lna_cg_ref hg_enb lna_cg_sw vdd sg13_lv_pmos w=16u l=0.13u ; opens the replica outside HG, 15 mV drop
 xlna_cg_rep lna_cg_ref lna_cg_ref lna_cg_src vss sg13_lv_nmos w=3.6u l=0.26u ng=1 ; one 3.6 um finger against the CG device's 84 um
 xlna_div_sw lna_div hg_enb vdd vdd sg13_lv_pmos w=8u l=0.13u   ; opens the divider outside HG
@@ -59,12 +59,12 @@ xlna_start_off lna_start hg_enb vss vss sg13_lv_nmos w=1u l=0.13u    ; holds the
 
 xlna_fb_mir lna_fb_sw pmir_lna vdd vdd sg13_lv_pmos w=40u l=1u ng=5 ; one PMOS unit
 xlna_fb_sw lna_fb_ref hg_enb lna_fb_sw vdd sg13_lv_pmos w=4u l=0.13u
-xlna_fb_rep lna_fb_ref lna_fb_ref vss vss sg13_lv_nmos w=1.14u l=0.18u ng=1 ; one finger of FB, 1:6 gives 0.29 mA at tt
+xlna_fb_rep lna_fb_ref lna_fb_ref vss vss sg13_lv_nmos w=1.14u l=0.18u ng=1 ; one finger of FB, 1:6 gives 0.31 mA at tt
 xlna_fb_rf lna_fb_ref vb_fb vss rppd w=0.5u l=95u b=0              ; 50 kohm, 1.6 MHz
 xlna_fb_off vb_fb hg_enb vss vss sg13_lv_nmos w=1u l=0.13u
 xlna_fb_c vb_fb vss cap_cmim w=36u l=36u                           ; 1.9 pF, AC ground for the FB gate resistors above 10 MHz
 
-xlna_cs_mir1 lna_cs_sw pmir_lna vdd vdd sg13_lv_pmos w=40u l=1u ng=5 ; nine PMOS units, 0.52 mA at tt
+xlna_cs_mir1 lna_cs_sw pmir_lna vdd vdd sg13_lv_pmos w=40u l=1u ng=5 ; nine PMOS units, 0.54 mA at tt
 xlna_cs_mir2 lna_cs_sw pmir_lna vdd vdd sg13_lv_pmos w=40u l=1u ng=5
 xlna_cs_mir3 lna_cs_sw pmir_lna vdd vdd sg13_lv_pmos w=40u l=1u ng=5
 xlna_cs_mir4 lna_cs_sw pmir_lna vdd vdd sg13_lv_pmos w=40u l=1u ng=5

@@ -9,18 +9,18 @@
 * is set by phase instead, so AvCS is held within 0.4 dB of AvCG over the corners.
 
 * CG STAGE
-xcg cgd vb_cg in vss sg13_lv_nmos w=84u l=0.26u ng=14         ; 0.97 mA at tt, two fingers over the script's 79 um hold the match against the larger Rp, gate line near 0.84 V
+xcg cgd vb_cg in vss sg13_lv_nmos w=84u l=0.26u ng=14         ; 0.99 mA at tt, two fingers over the script's 79 um hold the match against the larger Rp, gate line near 0.85 V
 xcgc vb_cg vss cap_cmim w=30u l=30u                          ; 1.35 pF gate ground
-* The CG gate follows part of the supply ripple on purpose, 26% at 1 MHz and 5.6% at 20 MHz at
+* The CG gate follows part of the supply ripple on purpose, 27% at 1 MHz and 6.1% at 20 MHz at
 * tt: the replica's supply divider in the bias block sets it below 2 MHz, and this capacitor
 * against the 2.1 pF to vss above. The CS drain follows vdd about 0.1 V/V less than the CG drain
 * (its gds against a 100 ohm load), and the ripple on vb_cg moves the input node and both drains
 * so that the two outputs ripple alike.
-xcgt vb_cg vdd cap_cmim w=7.5u l=7.5u                        ; 84 fF against 2.1 pF, tuned over the corners (script 97 fF)
-xrlcg vdd cgd vss rppd w=3u l=6.6u b=0                       ; RLCG, one 594 ohm load unit, CG drain at 0.63 V
+xcgt vb_cg vdd cap_cmim w=8u l=8u                            ; 96 fF against 2.1 pF, tuned over the corners (script 97 fF)
+xrlcg vdd cgd vss rppd w=3u l=6.6u b=0                       ; RLCG, one 594 ohm load unit, CG drain at 0.61 V
 
 * LOCAL FEEDBACK
-xfb fb fbg vss vss sg13_lv_nmos w=6.84u l=0.18u ng=6          ; 0.29 mA at tt, six fingers of the vb_fb replica
+xfb fb fbg vss vss sg13_lv_nmos w=6.84u l=0.18u ng=6          ; 0.31 mA at tt, six fingers of the vb_fb replica
 * The FB gate is taken from outp, after the first coupling section, so the CG drain ripple
 * reaches it through two high-pass sections. From the drain itself it passed 0.2 at 20 MHz and
 * came back to the outputs as a signal.
@@ -40,10 +40,10 @@ xrpsw rpb hg_en vss vss sg13_lv_nmos w=20u l=0.13u ng=4      ; 32 ohm on, opens 
 
 * CS STAGE
 * The CS device is short, unlike the CG device, because six CG widths at 0.26 um put 0.7 pF on
-* the input and S11 fails at 2.4 GHz. It carries 6.8 times the CG current.
+* the input and S11 fails at 2.4 GHz. It carries 6.9 times the CG current.
 xccs in csg cap_cmim w=52u l=52u                             ; 4 pF, 0.9 of the signal past the Miller load
 xrcs vb_cs csg vss rppd w=0.5u l=190u b=0                    ; 100 kohm, the gate follows the input above 0.4 MHz, not vb_cs
-xcs csd csg vss vss sg13_lv_nmos w=168u l=0.13u ng=28        ; 6.6 mA at tt, 28 fingers for noise
+xcs csd csg vss vss sg13_lv_nmos w=168u l=0.13u ng=28        ; 6.8 mA at tt, 28 fingers for noise
 xrlcs1 vdd csd vss rppd w=3u l=6.6u b=0                      ; RLCS 111 ohm, 16/3 units tuned at 2.4 GHz (script 4.5)
 xrlcs2 vdd csd vss rppd w=3u l=6.6u b=0
 xrlcs3 vdd csd vss rppd w=3u l=6.6u b=0

@@ -770,11 +770,11 @@ ss_hot_highr --samples 120``), because adding a device reorders the draws of the
   start-up never settled at ss_hot_highr, because the LG pair current with the LO held fell under
   the start-up floor. LG keeps the 3.2 kohm foot. Over 120 seeds at ss_hot_highr, 22 fall under 35
   dB before this change and 5 on the final circuit (24 on the landed circuit), with the worst at
-  32.63 dB. The change is kept. The row's own 30 seeds give 32.63 dB (seed 14, HG, lop low), and 2
+  32.13 dB. The change is kept. The row's own 30 seeds give 32.13 dB (seed 14, HG, lop low), and 2
   of them fall under 35 dB. On seed 14 the pair gates tied to 1 nF give 35.59 dB and the LNA
   outputs tied 35.53 dB, so the LNA's differential ripple and the mixer's own term each leave it
-  near 35.5 dB, and a shorter HG foot (0.5 kohm) still gives only 34.31 dB there. The row stays in
-  signoff/pending.
+  near 35.5 dB. Before xcgt's retune (below), a shorter HG foot of 0.5 kohm lifted seed 14 from
+  32.63 dB to only 34.31 dB. The row stays in signoff/pending.
 * **IF bleeds.** Each bleed was a plain PMOS at 0.28 mA (gm/ID 7.6) whose noise current matched a
   277 ohm resistor beside the 420 ohm load (``frontend_noise`` device breakdown at tt). Each
   source now sits on four 2.6 kohm rppd units against one under a diode of a quarter the width, at
@@ -797,11 +797,19 @@ ss_hot_highr --samples 120``), because adding a device reorders the draws of the
   from 12.2 um to 11.4 um, and HG now draws 6.9% over the floor at ss_hot_highr (project row
   current_margin_hg, at least 5%). The bias layout's resistor row had to swap two resistors,
   because the shorter rppd put two risers 0.4 um apart.
+* **Rejection goal at tt after the LNA current rose.** The first clean-clone CI run of this
+  change failed the goal spec.psrr_mismatch: 37.34 dB at tt (seed 3, HG) against 38 dB. The 5%
+  more LNA current moved the balance of the two LNA outputs' supply ripple, which xcgt sets, and
+  the nominal HG rejection at tt fell from 43.28 dB (master rppd 12.2 um) to 41.98 dB (11.4 um,
+  schematic). xcgt went from 7.5 um to 8 um (96 fF) after a sweep of 7.5, 7.8 and 8.1 um at the
+  five corners on the schematic (the lowest corner 40.3, 41.2 and 40.2 dB). On
+  the extracted core at 8 um the 30 seeds at tt give 38.18 dB, and the nominal rejection is at
+  least 40.91 dB, at ss_cold.
 * **Comments against the circuit.** The LNA comment gave 4% of the supply ripple on vb_cg. The
-  bias divider puts 26% on it at 1 MHz and 5.6% at 20 MHz (tt), and with a ripple-free divider the
-  schematic gives 39.09 dB at tt against 42.33 dB, so about 3 dB of the nominal rejection rests on
+  bias divider puts 27% on it at 1 MHz and 6.1% at 20 MHz (tt), and with a ripple-free divider the
+  schematic gives 39.80 dB at tt against 43.58 dB, so about 4 dB of the nominal rejection rests on
   that path. It is kept and the comments say so. The mixer-line follower copies its rppd voltage 1
-  to 13% low (6% at tt), and the bleed is 0.22 to 0.24 of the pair current.
+  to 13% low (6% at tt), and the bleed is 0.22 to 0.25 of the pair current.
 
 Crossings
 ---------

@@ -289,7 +289,7 @@ RL6 to RL9 on the released front-end.
        triode switch passes to its pair drain depends. HG has its own vb_lo foot, 85 to 90 mV
        lower, so the held on switches run nearer saturation, and the bleeds are degenerated.
        Over 120 seeds at ss_hot_highr 5 fall under 35 dB against 24 on the landed circuit. The
-       row's 30 seeds still give 32.63 dB after three further attempts (design notes, Front-end
+       row's 30 seeds still give 32.13 dB after three further attempts (design notes, Front-end
        repairs), so it stays in signoff/pending.
      - Project row psrr_mismatch_hot, the 120-seed runs in the design notes, and the goal
        spec.psrr_mismatch (38 dB at tt).
@@ -315,8 +315,9 @@ RL6 to RL9 on the released front-end.
      - vb_cg carries 26% of the ripple at 1 MHz and 5.6% at 20 MHz, not the 4% of the LNA's
        comment, and about 4 dB of the nominal rejection rests on the divider.
      - The path is kept on purpose, and the comments in the LNA and bias give the true shares
-       and the 3.2 dB that a ripple-free divider costs at tt (39.09 against 42.33 dB,
-       schematic).
+       and the 3.8 dB that a ripple-free divider costs at tt (39.80 against 43.58 dB,
+       schematic). xcgt went to 96 fF for the larger LNA current (design notes, Front-end
+       repairs).
      - Row psrr at every corner.
    * - RL9
      - low
