@@ -137,8 +137,13 @@ The figures below are the minimum and maximum over the five corners of the speci
 ss at 1.08 V and -40 C; ss at 1.08 V and 85 C with bcs and with wcs resistors; ff at 1.32 V and
 -40 C) and the typical value at tt. The LNA, balun and bias block are their extracted layouts,
 the mixer and decoder are schematics with estimated wire loads, and rows marked model come from
-the Verilog-A model fitted at each corner. Every noise figure is an estimate from .noise at the
-LNA's outputs, because the mixer is clocked and ngspice has no periodic noise analysis.
+the Verilog-A model fitted at each corner. Every noise figure is an estimate from .noise,
+because the mixer is clocked and ngspice has no periodic noise analysis. The LNA noise figure
+is taken at the LNA's outputs. The front-end figure adds the white IF noise with the LO held,
+referred to the input through the square-wave conversion gain of both sidebands, and leaves
+out the NMOS flicker noise that the running LO moves up to the LO frequency. The IF offset is
+the mean of the differential IF level in the two held LO states, at the worst of 30 mismatch
+seeds at tt.
 
 .. include:: characteristics.rst
 
@@ -191,7 +196,7 @@ matched). The mixer and the decoder are not drawn yet.
    * - balun
      - 3,303 um2
    * - bias
-     - 166,520 um2
+     - 196,090 um2
 
 .. image:: layout_lna.png
 
@@ -203,15 +208,15 @@ Limitations
 -----------
 
 * Supply rejection under mismatch at ss_hot_highr: the worst of 30 mismatch seeds gives
-  32.61 dB in HG at 20 MHz, and 3 of the 30 fall under 35 dB (a project row of the design, not
-  met). At tt the worst of 30 seeds gives 38.03 dB, and over 300 seeds none falls under 35 dB
-  (worst 36.02 dB, ``make psrr-seeds``).
-* The LNA gain imbalance reaches 0.79 dB at ss_cold against 1 dB, and mismatch seeds run at
-  ss_cold, where no row asks for them, reach 1.05 dB.
-* The switch gates of the mixer reach 1.41 V at ff_cold with the LO running, within the 1.65 V
-  gate rating of the kit's process specification but above the supply.
-* The noise figure is specified at 2.4 GHz. At 0.4 GHz it is 4.60 dB at ss_hot_lowr
-  (``make curves``), and 4.45 dB at 2.4 GHz there, against the 5 dB limit.
-* The model's HG gain and IIP3 lie within 0.14 dB of the transistors (two-tone runs at tt and
-  ss_hot_highr, ``make two-tone``), but its LG card is fitted with the LO held and reads the LG
-  gain 0.50 dB high at tt and 0.90 dB high at ss_hot_highr.
+  32.13 dB in HG, and 2 of the 30 fall under 35 dB (a project row of the design, not met). Over
+  120 seeds there, 5 fall under 35 dB. At tt the worst of 30 seeds gives 38.18 dB.
+* The LNA gain imbalance reaches 0.69 dB at ss_cold and 0.60 dB at ff, 1.08 V and 85 C with
+  wcs resistors, against 1 dB.
+* The switch gates of the mixer reach 1.34 V in HG and 1.41 V in LG at ff_cold with the LO
+  running, within the 1.65 V gate rating of the kit's process specification but above the
+  supply.
+* The noise figure is specified at 2.4 GHz, 4.32 dB at ss_hot_lowr against the 5 dB limit. The
+  curve against frequency was recorded on the previous circuit (4.60 dB at 0.4 GHz at
+  ss_hot_lowr, ``make curves`` on the circuit of commit 0af2bad) and not again.
+* The model's HG gain and knee are fitted to whole-chain transistor runs, and its LG card is
+  fitted with the LO held.

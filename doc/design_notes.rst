@@ -774,7 +774,9 @@ ss_hot_highr --samples 120``), because adding a device reorders the draws of the
   of them fall under 35 dB. On seed 14 the pair gates tied to 1 nF give 35.59 dB and the LNA
   outputs tied 35.53 dB, so the LNA's differential ripple and the mixer's own term each leave it
   near 35.5 dB. Before xcgt's retune (below), a shorter HG foot of 0.5 kohm lifted seed 14 from
-  32.63 dB to only 34.31 dB. The row stays in signoff/pending.
+  32.63 dB to only 34.31 dB. The row stays in signoff/pending. The lower vb_lo costs linearity where
+  the pair's drain sits lowest: the transistors' two-tone IIP3 at ss_hot_highr went from -6.76 to
+  -7.57 dBm (``make two-tone``), against the -10 dBm budget, and -6.26 to -5.82 dBm at tt.
 * **IF bleeds.** Each bleed was a plain PMOS at 0.28 mA (gm/ID 7.6) whose noise current matched a
   277 ohm resistor beside the 420 ohm load (``frontend_noise`` device breakdown at tt). Each
   source now sits on four 2.6 kohm rppd units against one under a diode of a quarter the width, at
@@ -805,6 +807,10 @@ ss_hot_highr --samples 120``), because adding a device reorders the draws of the
   five corners on the schematic (the lowest corner 40.3, 41.2 and 40.2 dB). On
   the extracted core at 8 um the 30 seeds at tt give 38.18 dB, and the nominal rejection is at
   least 40.91 dB, at ss_cold.
+* **Crossings on the repaired circuit.** ``make crossings`` on 2026-12-23 meets every row at the
+  three crossings. Three stretch rows miss there: the switch gates reach 1.344 V in HG and
+  1.468 V in LG at ss_cold_highv_lowr, and the HG match, whose -12 dB stretch limit is set at tt,
+  reads -11.77 dB there against -12.12 dB before the LNA current rose.
 * **Comments against the circuit.** The LNA comment gave 4% of the supply ripple on vb_cg. The
   bias divider puts 27% on it at 1 MHz and 6.1% at 20 MHz (tt), and with a ripple-free divider the
   schematic gives 39.80 dB at tt against 43.58 dB, so about 4 dB of the nominal rejection rests on

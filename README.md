@@ -26,8 +26,9 @@ one 1.2 V supply (1.08 to 1.32 V), from -40 to 85 C.
 
 ## Results
 
-The last `.ci/run` on a clean clone (commit 0af2bad, 2026-12-22, 22 min 47 s on 8 cores with
-nothing else running, empty HOME) ended each configuration with these verdicts:
+The last `.ci/run` on a clean clone (commit ef2feca, 2026-12-23, 31 min 31 s and 145 CPU
+minutes on 8 cores with nothing else running, empty HOME) ended each configuration with these
+verdicts:
 
 ```
 SIGNOFF PASS balun: 5 passed; not applicable: lef, rebuilt, goals, faults
@@ -38,29 +39,20 @@ SIGNOFF OPEN orobal (not signed off): 3 passed; open: spec; not applicable: logi
 
 The front-end is not signed off. All that failed in orobal is the project row
 psrr_mismatch_hot, which signoff/pending holds: over the row's 30 seeds at ss_hot_highr the
-worst gives 32.61 dB against 35 dB (HG, seed 21, at 20 MHz), and 3 of 30 fall under 35 dB.
-Four attempts are recorded in doc/design_notes.rst (Release margins), with the analysis of its
-path. Every other row, project rows and the three fast-hot rows included, is met at every
-corner on the extracted core, except two stretch rows on the switch gates' voltage (below). All
-four planted faults are caught, and the four budgets in `[[goal]]` are met (HG gain 17.87 dB
-against 17.5 dB, power 13.38 mW against 15 mW, noise figure 4.45 dB against 4.5 dB, and
-rejection under mismatch at tt 38.03 dB against 38 dB). In that run the spec check of orobal took 660 s and its three faults 636 s. A second
-`.ci/run` on a clean clone of commit b0f21fb, which adds the records below and runs the flow in
-its signoff folder, gave the same four verdicts and a values.csv identical to this one, in
-25 min 7 s while one record run shared the machine.
+worst gives 32.13 dB against 35 dB (HG, seed 14, lop low), and 2 of 30 fall under 35 dB. Over
+120 seeds there 5 fall under 35 dB, against 24 of 120 on the previous release's circuit. Seven
+attempts are recorded in doc/design_notes.rst (Release margins and Front-end repairs), with
+the analysis of the path. Every other row, project rows and the three fast-hot rows included,
+is met at every corner on the extracted core, except two stretch rows on the switch gates'
+voltage (below). All four planted faults are caught, and the four budgets in `[[goal]]` are
+met (HG gain 17.76 dB against 17.5 dB, power 14.21 mW against 15 mW, noise figure 4.32 dB
+against 4.5 dB, and rejection under mismatch at tt 38.18 dB against 38 dB). In that run the
+spec check of orobal took 910 s and its three faults 902 s. The run before it, on commit
+ee4c66b, failed the last of those goals with 37.34 dB (design notes, Front-end repairs).
 
-`signoff run --release` was run once on each configuration on 2026-12-22, on the circuit of
-commit 0af2bad in the working tree:
-
-```
-SIGNOFF PASS balun: 5 passed; not applicable: lef, rebuilt, goals, faults
-SIGNOFF PASS bias: 5 passed; not applicable: lef, rebuilt, goals, faults
-SIGNOFF PASS lna: 6 passed; not applicable: lef, rebuilt, goals
-SIGNOFF FAIL orobal (not signed off): 3 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt
-```
-
-A release allows nothing open, so orobal fails on its one open item, psrr_mismatch_hot, and
-the IP is not released.
+`signoff run --release` was last run on the circuit of commit 0af2bad, where it failed orobal
+on its one open item. It was not run on this circuit, which still has psrr_mismatch_hot open,
+so the IP is not released.
 
 The table holds the worst figure of each row at each corner from that CI run's `signoff run
 signoff/orobal.toml`, made into Markdown by `python3 -m meas.table VALUES --source "extracted
@@ -70,96 +62,109 @@ although signoff's values.csv labels the rows "schematic". The mismatch rows are
 30 fixed seeds, at tt except psrr_mismatch_hot. The three fast-hot rows sit in the ff_cold
 column but run at 1.08 V and 85 C. The model rows come from the Verilog-A model fitted at each
 corner to block simulations of the extracted core, and the logic rows from the decoder's RTL,
-its kit cells and its routed layout. The project's own rows follow the locked ones.
+its kit cells and its routed layout. The project's own rows follow the locked ones. nf_frontend
+is an estimate from .noise with the LO held, since ngspice has no periodic noise analysis.
 
 | Row | Limit | tt | ss_cold | ss_hot_lowr | ss_hot_highr | ff_cold | Worst | From |
 |---|---|---|---|---|---|---|---|---|
-| function_tt | ≥ 16 dB | 20.19 |  |  |  |  | 20.19 (tt) | extracted core |
-| conversion_gain_hg | ≥ 16 dB | 20.19 | 20.03 | 17.87 | 19.2 | 21.59 | 17.87 (ss_hot_lowr) | extracted core |
-| power_hg | ≤ 19 mW | 13.38 |  |  |  |  | 13.38 (tt) | extracted core |
-| s11_hg | ≤ -8 dB | -12.96 | -13.59 | -12.74 | -12.31 | -12.42 | -12.31 (ss_hot_highr) | extracted core |
-| s11_lg | ≤ -8 dB | -16.03 | -16.91 | -17.01 | -18.09 | -14.48 | -14.48 (ff_cold) | extracted core |
-| s11_hg_stretch | ≤ -12 dB (stretch) | -12.96 |  |  |  |  | -12.96 (tt) | extracted core |
-| nf_lna | ≤ 5 dB | 3.523 | 2.967 | 4.45 | 4.339 | 2.729 | 4.45 (ss_hot_lowr) | extracted core |
-| balun_gain | ≤ 1 dB | 0.1501 | 0.7873 | 0.02902 | 0.02236 | 0.3919 | 0.7873 (ss_cold) | extracted core |
-| balun_phase | ≤ 6 deg | 1.554 | 0.9715 | 0.1553 | 0.4736 | 3.04 | 3.04 (ff_cold) | extracted core |
-| psrr | ≥ 35 dB | 42.83 | 40.85 | 49.47 | 43.09 | 40.42 | 40.42 (ff_cold) | extracted core |
-| psrr_mismatch | ≥ 35 dB | 38.03 |  |  |  |  | 38.03 (tt) | extracted core, worst of 30 seeds |
+| function_tt | ≥ 16 dB | 20.08 |  |  |  |  | 20.08 (tt) | extracted core |
+| conversion_gain_hg | ≥ 16 dB | 20.08 | 20.08 | 17.76 | 19.85 | 21.38 | 17.76 (ss_hot_lowr) | extracted core |
+| power_hg | ≤ 19 mW | 14.21 |  |  |  |  | 14.21 (tt) | extracted core |
+| s11_hg | ≤ -8 dB | -12.64 | -13.51 | -12.62 | -12.48 | -11.95 | -11.95 (ff_cold) | extracted core |
+| s11_lg | ≤ -8 dB | -16.02 | -16.91 | -17.01 | -18.09 | -14.47 | -14.47 (ff_cold) | extracted core |
+| s11_hg_stretch | ≤ -12 dB (stretch) | -12.64 |  |  |  |  | -12.64 (tt) | extracted core |
+| nf_lna | ≤ 5 dB | 3.471 | 2.897 | 4.324 | 4.213 | 2.727 | 4.324 (ss_hot_lowr) | extracted core |
+| balun_gain | ≤ 1 dB | 0.06592 | 0.6916 | 0.07586 | 0.07609 | 0.3384 | 0.6916 (ss_cold) | extracted core |
+| balun_phase | ≤ 6 deg | 1.593 | 0.7708 | 0.08695 | 0.4328 | 3.088 | 3.088 (ff_cold) | extracted core |
+| psrr | ≥ 35 dB | 42.89 | 40.91 | 49.6 | 42.85 | 41.33 | 40.91 (ss_cold) | extracted core |
+| psrr_mismatch | ≥ 35 dB | 38.18 |  |  |  |  | 38.18 (tt) | extracted core, worst of 30 seeds |
 | stability_lna | ≥ 45 deg | 180 | 180 | 180 | 180 | 180 | 180 (tt) | extracted core |
 | stability_balun | ≥ 45 deg | 180 | 180 | 180 | 180 | 180 | 180 (tt) | extracted core |
-| startup_balun | ≤ 2000 ns | 1247 | 1605 | 1324 | 1359 | 1243 | 1605 (ss_cold) | extracted core |
-| iip3_hg | ≥ -14 dBm | -6.122 | -6.447 | -4.911 | -6.673 | -6.558 | -6.673 (ss_hot_highr) | model fitted to the extracted core |
-| model_agreement | ≤ 1 dB | 0.01415 | 0.03353 | 0.01611 | 0.02337 | 0.007217 | 0.03353 (ss_cold) | model fitted to the extracted core |
-| p1db_lg | ≥ -8 dBm (stretch) | -3.042 | -4.697 | -3.154 | -3.98 | -3.289 | -4.697 (ss_cold) | model fitted to the extracted core |
+| startup_balun | ≤ 2000 ns | 1247 | 1607 | 1322 | 1364 | 1243 | 1607 (ss_cold) | extracted core |
+| iip3_hg | ≥ -14 dBm | -5.73 | -6.625 | -4.978 | -7.51 | -5.722 | -7.51 (ss_hot_highr) | model fitted to the extracted core |
+| model_agreement | ≤ 1 dB | 0.01464 | 0.03444 | 0.01593 | 0.03696 | 0.009694 | 0.03696 (ss_hot_highr) | model fitted to the extracted core |
+| p1db_lg | ≥ -8 dBm (stretch) | -1.83 | -3.769 | -2.409 | -3.758 | -0.2465 | -3.769 (ss_cold) | model fitted to the extracted core |
 | logic_bench | ≤ 0 | 0 |  |  |  |  | 0 (tt) | RTL in Icarus, kit cells in ngspice |
 | logic_reset | ≤ 0 | 0 |  |  |  |  | 0 (tt) | RTL in Icarus, kit cells in ngspice |
 | flow_routed | ≤ 0 | 0 |  |  |  |  | 0 (tt) | routed decoder in OpenSTA |
 | flow_slack_slow | ≥ 0 ns | 4.688 |  |  |  |  | 4.688 (tt) | routed decoder in OpenSTA |
 | flow_slack_fast | ≥ 0 ns | 4.283 |  |  |  |  | 4.283 (tt) | routed decoder in OpenSTA |
-| conversion_gain_lg | ≥ 0 dB (stretch) | 8.376 | 9.107 | 5.746 | 8.124 | 10.24 | 5.746 (ss_hot_lowr) | extracted core |
-| if_cm_hg | ≥ 0.5 V | 0.7289 | 0.654 | 0.6689 | 0.5732 | 0.8034 | 0.5732 (ss_hot_highr) | extracted core |
-| if_cm_lg | ≥ 0.5 V | 0.7376 | 0.6605 | 0.6752 | 0.5808 | 0.8131 | 0.5808 (ss_hot_highr) | extracted core |
+| conversion_gain_lg | ≥ 0 dB (stretch) | 8.323 | 9.062 | 5.645 | 8.33 | 10.09 | 5.645 (ss_hot_lowr) | extracted core |
+| if_cm_hg | ≥ 0.5 V | 0.7739 | 0.6834 | 0.7052 | 0.6146 | 0.852 | 0.6146 (ss_hot_highr) | extracted core |
+| if_cm_lg | ≥ 0.5 V | 0.7575 | 0.6721 | 0.6933 | 0.5996 | 0.8316 | 0.5996 (ss_hot_highr) | extracted core |
+| nf_frontend | ≤ 7.5 dB | 5.375 | 4.42 | 6.915 | 6.607 | 4.082 | 6.915 (ss_hot_lowr) | extracted core |
+| if_offset | ≤ 3 mV | 1.463 |  |  |  |  | 1.463 (tt) | extracted core, worst of 30 seeds |
 | stability_lna_open | ≥ 45 deg | 180 | 180 | 180 | 180 | 180 | 180 (tt) | extracted core |
-| stability_balun_open | ≥ 45 deg | 88.62 | 88.01 | 92.76 | 90.6 | 85.01 | 85.01 (ff_cold) | extracted core |
+| stability_balun_open | ≥ 45 deg | 88.64 | 88.04 | 92.8 | 90.63 | 85.03 | 85.03 (ff_cold) | extracted core |
 | stability_lna_short | ≥ 45 deg | 180 | 180 | 180 | 180 | 180 | 180 (tt) | extracted core |
-| stability_balun_short | ≥ 45 deg | 84.08 | 83.55 | 88.55 | 86.34 | 80.47 | 80.47 (ff_cold) | extracted core |
-| balun_gain_mismatch | ≤ 1 dB | 0.3187 |  |  |  |  | 0.3187 (tt) | extracted core, worst of 30 seeds |
-| balun_phase_mismatch | ≤ 6 deg | 2.015 |  |  |  |  | 2.015 (tt) | extracted core, worst of 30 seeds |
-| balun_gain_fast_hot | ≤ 1 dB |  |  |  |  | 0.2169 | 0.2169 (ff_cold) | extracted core |
-| balun_phase_fast_hot | ≤ 6 deg |  |  |  |  | 3.225 | 3.225 (ff_cold) | extracted core |
-| psrr_fast_hot | ≥ 35 dB |  |  |  |  | 47.87 | 47.87 (ff_cold) | extracted core |
-| psrr_mismatch_hot | ≥ 35 dB |  |  |  | 32.61 |  | 32.61 (ss_hot_highr) | extracted core, worst of 30 seeds |
-| powerdown_current | ≤ 75 uA | 57.4 | 56.02 | 57.46 | 56.47 | 57.26 | 57.46 (ss_hot_lowr) | extracted core |
-| device_voltage_hg | ≤ 1.65 V | 1.32 | 1.316 | 1.253 | 1.235 | 1.409 | 1.409 (ff_cold) | extracted core |
-| device_voltage_lg | ≤ 1.65 V | 1.32 | 1.315 | 1.252 | 1.235 | 1.408 | 1.408 (ff_cold) | extracted core |
+| stability_balun_short | ≥ 45 deg | 84.09 | 83.56 | 88.57 | 86.35 | 80.47 | 80.47 (ff_cold) | extracted core |
+| balun_gain_mismatch | ≤ 1 dB | 0.1455 |  |  |  |  | 0.1455 (tt) | extracted core, worst of 30 seeds |
+| balun_phase_mismatch | ≤ 6 deg | 2.395 |  |  |  |  | 2.395 (tt) | extracted core, worst of 30 seeds |
+| balun_gain_fast_hot | ≤ 1 dB |  |  |  |  | 0.6002 | 0.6002 (ff_cold) | extracted core |
+| balun_phase_fast_hot | ≤ 6 deg |  |  |  |  | 1.527 | 1.527 (ff_cold) | extracted core |
+| psrr_fast_hot | ≥ 35 dB |  |  |  |  | 47.7 | 47.7 (ff_cold) | extracted core |
+| psrr_mismatch_hot | ≥ 35 dB |  |  |  | 32.13 |  | 32.13 (ss_hot_highr) | extracted core, worst of 30 seeds |
+| powerdown_current | ≤ 75 uA | 57.41 | 56.02 | 57.46 | 56.48 | 57.26 | 57.46 (ss_hot_lowr) | extracted core |
+| device_voltage_hg | ≤ 1.65 V | 1.214 | 1.233 | 1.17 | 1.15 | 1.336 | 1.336 (ff_cold) | extracted core |
+| device_voltage_lg | ≤ 1.65 V | 1.32 | 1.316 | 1.253 | 1.236 | 1.409 | 1.409 (ff_cold) | extracted core |
 | device_voltage_pd | ≤ 1.65 V | 1.2 | 1.08 | 1.08 | 1.08 | 1.32 | 1.32 (ff_cold) | extracted core |
-| device_voltage_hg_supply | ≤ 1.32 V (stretch) | 1.32 | 1.316 | 1.253 | 1.235 | 1.409 | 1.409 (ff_cold) | extracted core |
-| device_voltage_lg_supply | ≤ 1.32 V (stretch) | 1.32 | 1.315 | 1.252 | 1.235 | 1.408 | 1.408 (ff_cold) | extracted core |
-| junction_forward | ≤ 100 mV | 0.3318 | 0.3189 | 0.3077 | 0.2782 | 0.398 | 0.398 (ff_cold) | extracted core |
-| turnon_hg | ≤ 3000 ns | 1607 | 2507 | 1871 | 2270 | 1353 | 2507 (ss_cold) | extracted core |
-| turnon_lg | ≤ 1500 ns | 626.6 | 775.6 | 594.6 | 751.4 | 649.9 | 775.6 (ss_cold) | extracted core |
-| model_compression | ≤ 1 dB | 0.0003999 | 0.008842 | 0.005565 | 0.0008655 | 0.008636 | 0.008842 (ss_cold) | model fitted to the extracted core |
+| device_voltage_hg_supply | ≤ 1.32 V (stretch) | 1.214 | 1.233 | 1.17 | 1.15 | 1.336 | 1.336 (ff_cold) | extracted core |
+| device_voltage_lg_supply | ≤ 1.32 V (stretch) | 1.32 | 1.316 | 1.253 | 1.236 | 1.409 | 1.409 (ff_cold) | extracted core |
+| junction_forward | ≤ 100 mV | 0.3303 | 0.3143 | 0.2967 | 0.2707 | 0.396 | 0.396 (ff_cold) | extracted core |
+| turnon_hg | ≤ 3000 ns | 1523 | 2481 | 1793 | 2191 | 1279 | 2481 (ss_cold) | extracted core |
+| current_margin_hg | ≥ 5 % | 40.5 | 8.181 | 25.73 | 6.877 | 55.49 | 6.877 (ss_hot_highr) | extracted core |
+| current_margin_lg | ≥ 5 % | 30.1 | 17.76 | 10.08 | 5.834 | 55.13 | 5.834 (ss_hot_highr) | extracted core |
+| turnon_lg | ≤ 1500 ns | 631.4 | 779.7 | 601.3 | 749.4 | 651.5 | 779.7 (ss_cold) | extracted core |
+| model_compression | ≤ 1 dB | 0.0001426 | 0.003669 | 0.001777 | 0.01727 | 0.006561 | 0.01727 (ss_hot_highr) | model fitted to the extracted core |
 
-Project rows run outside CI, as make targets whose results are recorded (extracted core, on
-the circuit of commit 0af2bad, 2026-12-22):
+Project rows run outside CI, as make targets whose results are recorded on the extracted core.
+The circuit column names the commit whose circuit each record was run on. Records on the
+circuit of 0af2bad were not run again on this one.
 
-| Row or record | Limit or budget | Figure | Target | Record |
-|---|---|---|---|---|
-| psrr_lo_running, 5 MHz ripple with the LO running at tt, worst of HG and LG | ≥ 35 dB (stretch) | 91.95 dB (HG 104.03 dB) | `make psrr-lo` (28 CPU minutes, under a 60-minute time-out) | doc/curves/psrr_lo_running.csv |
-| HG IIP3 of the transistors at tt, two tones at -25 dBm | ≥ -10 dBm, and the model's -6.12 dBm within 1.5 dB | -6.26 dBm | `make two-tone CORNER=tt` (6 CPU minutes) | doc/records/two_tone_tt.txt |
-| HG IIP3 of the transistors at ss_hot_highr | ≥ -10 dBm, and the model's -6.67 dBm within 1.5 dB | -6.76 dBm | `make two-tone CORNER=ss_hot_highr` | doc/records/two_tone_ss_hot_highr.txt |
-| Supply rejection over 300 mismatch seeds at tt | none under 35 dB | worst 36.02 dB (HG, seed 100), none under 35 dB, 19 under 38 dB | `make psrr-seeds` | doc/records/psrr_seeds.txt |
-| LG start-up with the LO running at tt, 3 us, judged on means over each LO period | none, against startup_balun (1247 ns with the LO held) | 1243 ns (1344 ns before the release changes) | `make startup-lo` (about 3 CPU hours) | doc/records/startup_lo.txt |
+| Row or record | Limit or budget | Figure | Target | Circuit | Record |
+|---|---|---|---|---|---|
+| psrr_lo_running, 5 MHz ripple with the LO running at tt, worst of HG and LG | ≥ 35 dB (stretch) | 91.95 dB (HG 104.03 dB) | `make psrr-lo` (28 CPU minutes, under a 60-minute time-out) | 0af2bad | doc/curves/psrr_lo_running.csv |
+| HG IIP3 of the transistors at tt, two tones at -25 dBm | ≥ -10 dBm, and the model's -5.73 dBm within 1.5 dB | -5.82 dBm | `make two-tone CORNER=tt` (6 CPU minutes) | ef2feca | doc/records/two_tone_tt.txt |
+| HG IIP3 of the transistors at ss_hot_highr | ≥ -10 dBm, and the model's -7.51 dBm within 1.5 dB | -7.57 dBm | `make two-tone CORNER=ss_hot_highr` | ef2feca | doc/records/two_tone_ss_hot_highr.txt |
+| Supply rejection over 300 mismatch seeds at tt | none under 35 dB | worst 35.80 dB (HG, seed 250), none under 35 dB, 3 under 38 dB (19 on the circuit of 0af2bad) | `make psrr-seeds` | ef2feca | doc/records/psrr_seeds.txt |
+| LG start-up with the LO running at tt, 3 us, judged on means over each LO period | none, against startup_balun (1247 ns with the LO held) | 1243 ns (1344 ns before the release changes) | `make startup-lo` (about 3 CPU hours) | 0af2bad | doc/records/startup_lo.txt |
 
-Budgets and margins (doc/design_notes.rst, Release margins):
+The model's IIP3 in the two-tone rows is the CI run's figure at that corner. The lower HG vb_lo
+of this circuit costs 0.8 dB of IIP3 at ss_hot_highr (-6.76 dBm on the circuit of 0af2bad).
+
+Budgets and margins (doc/design_notes.rst, Release margins and Front-end repairs), from the CI
+run above:
 
 - Supply rejection under mismatch at ss_hot_highr (project row psrr_mismatch_hot, 35 dB) is not
-  met: 32.61 dB after four recorded attempts. At tt the row's 30 seeds give 38.03 dB against
-  the 38 dB budget, a margin of 0.03 dB, and 19 of 300 seeds fall under 38 dB.
-- The noise figure at ss_hot_lowr is 4.45 dB against the 4.5 dB budget, and at 0.4 GHz it is
-  4.60 dB there (doc/curves/lna_noise.csv).
-- The LNA gain imbalance at ss_cold is 0.79 dB against 1 dB. Mismatch seeds at ss_cold, which
-  no row asks for, reach 1.05 dB, so this is the margin to watch when the mixer is drawn.
-- The switch gates of the mixer reach 1.41 V at ff_cold with the LO running, within the 1.65 V
-  gate rating of the kit's process specification but above the 1.32 V supply (stretch rows
-  device_voltage_hg_supply and device_voltage_lg_supply, missed).
+  met: 32.13 dB after seven recorded attempts. At tt the row's 30 seeds give 38.18 dB against
+  the 38 dB budget, a margin of 0.18 dB.
+- HG gain at ss_hot_lowr is 17.76 dB against the 17.5 dB budget, and the LNA noise figure there
+  4.32 dB against 4.5 dB.
+- The front-end noise estimate (project row nf_frontend, 7.5 dB) is 5.38 dB at tt and 6.92 dB at
+  ss_hot_lowr. It counts the noise factor at the HG gates and the white IF noise with the LO
+  held, and leaves out the LNA's noise at the LO harmonics and the quad's noise while it
+  commutates, which the held run cannot see.
+- The IF offset with the LO running, the mean of the two held LO states, is 1.46 mV at the worst
+  of 30 seeds at tt (project row if_offset, 3 mV).
+- HG draws 6.9% and LG 5.8% over the turn-on bench's settling floor at ss_hot_highr (project
+  rows current_margin_hg and current_margin_lg, 5%).
+- The LNA gain imbalance at ss_cold is 0.69 dB against 1 dB, and 0.60 dB at the fast-hot point.
+- The switch gates of the mixer reach 1.34 V in HG and 1.41 V in LG at ff_cold with the LO
+  running, within the 1.65 V gate rating of the kit's process specification but above the
+  1.32 V supply (stretch rows device_voltage_hg_supply and device_voltage_lg_supply, missed).
 
-The model reads the HG conversion gain within 0.034 dB of the transistors at -40 dBm and within
-0.009 dB at -22 dBm at every corner, so model_agreement and model_compression keep more than
-0.96 dB to their limits. Its IIP3 lies within 0.14 dB of the transistors' two-tone runs at tt
-and ss_hot_highr. Its LG card is still fitted with the LO held and reads the LG gain 0.50 dB
-high at tt and 0.90 dB high at ss_hot_highr. doc/design_notes.rst (Model) gives the fit and
+The model reads the HG conversion gain within 0.037 dB of the transistors at -40 dBm and within
+0.017 dB at -22 dBm at every corner (CI run above). Its HG gm and knee are still fitted to
+whole-chain transistor conversion runs, so these two rows cannot fail (design review, RL1). Its
+LG card is fitted with the LO held. doc/design_notes.rst (Model) gives the fit and
 these limits.
 
-The crossing runs (`make crossings`, outside CI, extracted core, 2026-12-22, on the circuit of
-commit 0af2bad) are recorded in doc/crossings.rst. Every row is met at the three crossings
-except the two stretch rows on the switch gates' voltage, which reach 1.468 V at
-ss_cold_highv_lowr. At ff, 1.08 V, 85 C with wcs passives (ff_hot_lowv_highr) the balun error is
-0.08 dB and 0.20 degrees and HG rejection 42.65 dB, where 2.56 dB, 7.1 degrees and 33.6 dB
-missed before the CG headroom was mended, and the IF common mode is 0.533 V in HG, the lowest of
-any point run. The first `make crossings` of that day lost the `flow` bench at two crossings,
-because runs side by side removed each other's flow folder; flow/run.sh now works in its run
-folder under signoff, and the table comes from the second run.
+The crossing runs (`make crossings`, outside CI, extracted core, 2026-12-23, on the circuit of
+commit ef2feca, 18 min and 58 CPU minutes) are recorded in doc/crossings.rst. Every row is met at
+the three crossings except three stretch rows: the switch gates' voltage, which reaches 1.344 V
+in HG and 1.468 V in LG at ss_cold_highv_lowr, and the HG match at tt's stretch limit of -12 dB,
+which reads -11.83 and -11.77 dB at ff_hot_lowv and ss_cold_highv_lowr with the larger LNA
+current. The lowest IF common mode of any point run is 0.559 V in LG at ff_hot_lowv_highr.
 The `startup` log notes that the operating point of its ramped run, taken at VDD = 0,
 converged only through ngspice's transient fallback. That point is the powered-down start of
 the ramp, and the full-supply run it is judged against has a converged operating point at
@@ -175,7 +180,7 @@ are drawn by hand in the script. `make layout` builds build/gds/*.gds, which is 
 |---|---|---|---|
 | `lna` | 22,848 um2 | RLCG, RLCS and the first coupling resistors as 21 rppd units in one row with a dummy at each end. CG, FB and CS in one row over their loads | signoff/lna.toml, lna_nf (noise figure at 2.4 GHz) |
 | `balun` | 3,303 um2 | none needed | signoff/balun.toml, balun_s11_lg (LG S11) |
-| `bias` | 166,520 um2 | PMOS mirror units in one row with the master in the middle and a dummy at each end. Reference pair and NMOS replicas each in a row with dummies | signoff/bias.toml, bias_startup_lg (LG start-up) |
+| `bias` | 196,090 um2 | PMOS mirror units in one row with the master in the middle and a dummy at each end. Reference pair and NMOS replicas each in a row with dummies | signoff/bias.toml, bias_startup_lg (LG start-up) |
 
 Each configuration runs KLayout DRC with the kit's deck (zero errors), Magic extraction and
 netgen LVS, and its row on the extracted block inside the schematic front-end. The loss of every
@@ -315,6 +320,7 @@ reads the raw files where a figure needs numpy.
 | `s11` | AC 0.4 to 2.4 GHz, both modes | s11_hg_db, s11_lg_db | 5.7 s |
 | `lna_noise` | .noise at 2.4 GHz, HG, silent source with its 290 K noise added | nf_db | 4.7 s |
 | `balun` | AC at 2.4 GHz, HG | gain_imbalance_db, phase_error_deg | 35 s |
+| `frontend_noise` | .noise with the LO held at the switch gates, HG: at 2.42 GHz to the HG gates, at 20 MHz to the IF with the gates shorted, and the two held states' IF levels | nf_fe_db, if_offset_mv, nf_gate_db, conversion_db, if_white_nv, if_flicker_nv, if_share | 5 s (each of its 30 seeds as much) |
 | `psrr` | AC 1 to 20 MHz, LO held at the switch gates, both states and modes | rejection_db | 254 s |
 | `stability` | AC 10 MHz to 50 GHz, Tian's double injection, source at 50 ohm, open and shorted | pm_lna_deg, pm_balun_deg, the same with _open and _short, and each loop's peak loop gain, crossings and gain margin | 17 s |
 | `startup` | transient 4 us, LG, LO held, against a run at full VDD | settle_ns | 11 s |
@@ -324,7 +330,8 @@ reads the raw files where a figure needs numpy.
 | `flow` | command: stock OpenROAD flow to a routed layout, OpenSTA at the slow and fast corners, no corner | route_violations, slack_slow_ns, slack_fast_ns | 58 s |
 
 CPU times are benchmarks, not gates, measured before the release changes of 2026-12-22 and not
-measured again since. Each is the user time of one `signoff sim` run at tt on the design machine
+measured again since, except frontend_noise (2026-12-23) and conversion, which on this circuit
+took 263 s at tt alone on an otherwise idle machine, against 223 s for the circuit of 0af2bad. Each is the user time of one `signoff sim` run at tt on the design machine
 with the three drawn blocks extracted, while two other simulations shared it
 (psrr and balun include their 30 mismatch seeds). The extracted netlists make the transient
 benches three to four times slower than the schematic.
