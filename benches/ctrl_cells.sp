@@ -14,8 +14,8 @@ ren en_drive en 1k
 xdut hg en hg_en hg_enb lg_en lg_enb vdd 0 ctrl
 
 * LOADS
-* Gate sizes of the bias and LNA switches that each line drives. Their drains and sources sit on
-* the source rail here, so the Miller part of the load is left out.
+* Gate sizes of the bias, LNA and balun switches that each line drives. Their drains and sources
+* sit on the source rail here, so the Miller part of the load is left out.
 .subckt load_hg_en line vdd vss
 xon_hg vss line vss vss sg13_lv_nmos w=2u l=0.13u
 xpu_hg vdd line vdd vdd sg13_lv_pmos w=1u l=0.13u
@@ -35,6 +35,7 @@ xlna_cs_off vss line vss vss sg13_lv_nmos w=1u l=0.13u
 xmix_hg_sw vdd line vdd vdd sg13_lv_pmos w=16u l=0.13u
 xmix_hg_off vss line vss vss sg13_lv_nmos w=1u l=0.13u
 xmix_lo_on1 vdd line vdd vdd sg13_lv_pmos w=4u l=0.13u
+xfoot vss line vss vss sg13_lv_nmos w=200u l=0.13u ng=20
 cwire line vss 10f
 .ends load_hg_enb
 

@@ -10,7 +10,7 @@ Orobal loop gain of the LNA and balun feedback loops
 xctrl hg en hg_en hg_enb lg_en lg_enb vdd 0 ctrl
 xbias iref hg_en hg_enb lg_en lg_enb vb_cg vb_fb vb_cs vb_bal vb_mhg vb_mlg vb_lo vdd 0 bias
 xlna rfin lna_fb lna_outp lna_outn vb_cg vb_fb vb_cs hg_en vdd 0 lna
-xbalun rfin bal_fb bout vb_bal vdd 0 balun
+xbalun rfin bal_fb bout vb_bal hg_enb vdd 0 balun
 xmixer lna_outp lna_outn rfin bout lop lon ifp ifn vb_mhg vb_mlg vb_lo vdd 0 mixer
 
 vprobe_lna lna_fb rfin dc 0 ac {vlna}

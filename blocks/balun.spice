@@ -1,6 +1,10 @@
 * LG inverter balun: NMOS and AC-coupled PMOS current source with Rf feedback
-.subckt balun in fb out vb_bal vdd vss
-xmn out in vss vss sg13_lv_nmos w=48u l=0.13u ng=12         ; 1.5 mA at gm/ID 9, self-biased through Rf
+.subckt balun in fb out vb_bal hg_enb vdd vss
+xmn out in foot vss sg13_lv_nmos w=48u l=0.13u ng=12         ; 1.5 mA at gm/ID 9, self-biased through Rf
+* In HG the NMOS gate sits on the CG input and its drain reaches it through Rf, so with a
+* grounded source it sinks up to 0.17 mA of the CG current at ff and 85 C. The foot opens in HG
+* alone, because in power-down the NMOS sets the level that rfin starts HG turn-on from.
+xfoot foot hg_enb vss vss sg13_lv_nmos w=200u l=0.13u ng=20      ; 3 ohm in LG at tt (2.4 to 4.1 ohm), 3% of the loop gain
 xmp out gate vdd vdd sg13_lv_pmos w=96u l=0.18u ng=15       ; 1.5 mA at gm/ID 7, five times the vb_bal replica
 xrf out fb vss rppd w=4u l=1.27u b=0                         ; 100 ohm, Zin = Rf/2 at unity gain
 * Input resistance and gain of the feedback inverter follow "Wideband Inductorless Minimal Area

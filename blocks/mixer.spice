@@ -2,10 +2,12 @@
 .subckt mixer rfp_hg rfn_hg rfp_lg rfn_lg lop lon ifp ifn vb_mhg vb_mlg vb_lo vdd vss
 
 * HG INPUT COUPLING
-xchp rfp_hg ghp cap_cmim w=18.3u l=18.3u                     ; 500 fF, second RC section near 100 MHz
+* The LNA outputs carry about 0.15 V/V of common-mode supply ripple at 20 MHz, which the pair's
+* mismatch turns differential, so this section sits well above the IF band.
+xchp rfp_hg ghp cap_cmim w=18.3u l=18.3u                     ; 500 fF, second RC section near 160 MHz
 xchn rfn_hg ghn cap_cmim w=18.3u l=18.3u
-xrhp ghp vb_mhg vss rppd w=1u l=11.3u b=0                    ; 3 kohm
-xrhn ghn vb_mhg vss rppd w=1u l=11.3u b=0
+xrhp ghp vb_mhg vss rppd w=1u l=7.5u b=0                     ; 2 kohm
+xrhn ghn vb_mhg vss rppd w=1u l=7.5u b=0
 
 * LG INPUT COUPLING
 * Two sections near 200 MHz, because the balun output carries about 0.2 V/V of supply ripple

@@ -3,7 +3,7 @@
 xctrl hg en hg_en hg_enb lg_en lg_enb vdd vss ctrl
 xbias iref hg_en hg_enb lg_en lg_enb vb_cg vb_fb vb_cs vb_bal vb_mhg vb_mlg vb_lo vdd vss bias
 xlna rfin rfin lna_outp lna_outn vb_cg vb_fb vb_cs hg_en vdd vss lna
-xbalun rfin rfin bout vb_bal vdd vss balun
+xbalun rfin rfin bout vb_bal hg_enb vdd vss balun
 xmixer lna_outp lna_outn rfin bout lop lon ifp ifn vb_mhg vb_mlg vb_lo vdd vss mixer
 
 * ESTIMATED WIRE LOADS

@@ -208,10 +208,11 @@ Limitations
 -----------
 
 * Supply rejection under mismatch at ss_hot_highr: the worst of 30 mismatch seeds gives
-  32.13 dB in HG, and 2 of the 30 fall under 35 dB (a project row of the design, not met). Over
-  120 seeds there, 5 fall under 35 dB. At tt the worst of 30 seeds gives 38.18 dB.
-* The LNA gain imbalance reaches 0.69 dB at ss_cold and 0.60 dB at ff, 1.08 V and 85 C with
-  wcs resistors, against 1 dB.
+  33.97 dB in HG, and 3 of the 30 fall under 35 dB (a project row of the design, not met). Over
+  120 seeds there, 11 fall under 35 dB, 3 in HG and 8 in LG. At tt the worst of 30 seeds gives
+  39.82 dB.
+* The LNA gain imbalance reaches 0.55 dB at ss_cold, and at ff and 85 C with wcs resistors
+  0.62 dB at 1.08 V and 0.71 dB at 1.32 V, against 1 dB.
 * The switch gates of the mixer reach 1.34 V in HG and 1.41 V in LG at ff_cold with the LO
   running, within the 1.65 V gate rating of the kit's process specification but above the
   supply.

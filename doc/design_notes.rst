@@ -817,6 +817,54 @@ ss_hot_highr --samples 120``), because adding a device reorders the draws of the
   that path. It is kept and the comments say so. The mixer-line follower copies its rppd voltage 1
   to 13% low (6% at tt), and the bleed is 0.22 to 0.25 of the pair current.
 
+Fast and hot at the highest supply
+----------------------------------
+
+These entries come from ``signoff sim`` runs on 2026-12-23, with the LNA, balun and bias
+extracted unless an entry names the schematic. Operating points are ``.op`` on the schematic.
+
+* **CG device in triode at ff, 1.32 V and 85 C.** The rows balun_gain_fast_hot_highv and
+  balun_phase_fast_hot_highv were added at that point with the fast corner's passives, and their
+  first run (``signoff sim signoff/orobal.toml balun --corner ff_cold --at vdd=1.32 --at
+  temp=85``) missed with 1.64 dB and 3.42 degrees. With typical passives the CG device carried
+  1.28 mA and sat 0.181 V across against a saturation voltage of 0.221 V. Of that current the FB
+  device took 0.38 mA, Rp 0.73 mA, and the balun NMOS 0.17 mA (54 uA at 1.08 V, 9 uA at tt). In
+  HG the balun's PMOS is off, but its NMOS has its gate on rfin and its drain on rfin through Rf,
+  so it is a diode across the input whose current grows steeply with the input level, which
+  follows a quarter of the supply. At ff, 1.08 V and 85 C the CG device had no headroom left
+  either (0.200 V against 0.201 V). A 200 um foot switch under the NMOS now opens in HG. The
+  balun then draws under 1 uA from rfin, and the CG device keeps 21 to 23 mV over its
+  saturation voltage at 1.08 V and 30 to 34 mV at 1.32 V, fast and hot. In LG the switch is
+  about 3 ohm and costs 0.10 to 0.14 dB of LG gain, and the LG match improves by about
+  0.35 dB.
+* **Foot switch on lg_en.** The first foot was gated by lg_en, so it opened in power-down too.
+  rfin then floats in power-down, HG turn-on starts from another input level, and turnon_hg read
+  3190 ns at ss_cold against 3000 ns (2481 ns before). The foot is gated by hg_enb, so power-down
+  leaves the NMOS as it was, and turn-on reads 2481 ns there.
+* **Supply rejection after the foot.** Without the NMOS's 0.27 mS on rfin at tt (about 1 mS at
+  ff_cold) the HG ripple balance moved. Nominal HG rejection fell from 41.33 to 39.20 dB at
+  ff_cold and from 42.89 to 42.13 dB at tt, and the row's 30 seeds at tt, which the new devices
+  reorder, gave 37.36 dB against the 38 dB goal. A retune of xcgt to 8.2 and 8.4 um gave
+  37.67 and 37.98 dB at tt, with ss_cold falling to 40.27 and 39.61 dB, and was rejected. On
+  seed 24 the HG pair gates carry 3.4% of the supply ripple as common mode at 20 MHz and 0.2% as
+  differential, and tying either the gates or the LNA outputs to 1 nF lifted the 30 seeds to
+  41.98 dB, so the tail at tt is the LNA outputs' common-mode ripple that the pair's mismatch
+  turns differential. The HG gate resistors went from 3 to 2 kohm, which moves the second
+  coupling corner from 100 to 160 MHz. Nominal rejection is now 42.50 dB or more (ff_cold), the
+  30 seeds at tt give 39.82 dB, and those at ss_hot_highr 33.97 dB (the row stays in
+  signoff/pending). HG gain at ss_hot_lowr fell from 17.76 to 17.63 dB against the 17.5 dB goal,
+  and the front-end noise estimate there rose from 6.92 to 7.05 dB.
+* **Rejection tail at ss_hot_highr.** Over 120 seeds there (``signoff sim
+  signoff/orobal.toml psrr --corner ss_hot_highr --samples 120``), 11 fall under 35 dB, 3 in HG
+  and 8 in LG, against 5 of 120 on the previous circuit. The foot leaves the LG ripple as it was:
+  on the schematic at ss_hot_highr without mismatch, bout carries 0.217 V/V at 20 MHz against
+  0.218 V/V without the foot, and LG rejection reads 43.21 against 43.15 dB. That points at the
+  reordered draws rather than the circuit, but it was not proven with a seed-by-seed run.
+* **Result.** ``signoff run signoff/orobal.toml --only spec,goals`` on the extracted core meets
+  the fast-hot rows with 0.71 dB and 2.77 degrees at 1.32 V and 0.62 dB and 2.71 degrees at
+  1.08 V. The worst gain imbalance of the five corners is 0.55 dB at ss_cold, the worst phase
+  error 2.99 degrees at ff_cold, and every row holds where it held before.
+
 Crossings
 ---------
 

@@ -5,8 +5,8 @@ The plan was reviewed before any design work, and the first-cut circuit again be
 margins were closed and its core drawn. Each finding below was shown with a concrete failing
 case. The last column says which run or test covers the finding today, and which part it still
 waits for. DR1 to DR13 are findings on the plan, LR1 to LR5 on the first-cut circuit, RR1 to
-RR9 on the signed-off front-end, QR1 to QR5 on the plan of the quadrature receiver, and RL3 and
-RL6 to RL9 on the released front-end.
+RR9 on the signed-off front-end, QR1 to QR5 on the plan of the quadrature receiver, RL3 and RL6
+to RL9 on the released front-end, and RC1 on the repaired front-end.
 
 .. list-table::
    :header-rows: 1
@@ -330,3 +330,9 @@ RL6 to RL9 on the released front-end.
        the mean of both held LO states, is a project row at 30 seeds and a datasheet line, and a
        sensitivity run puts most of it on the quad, not the bleeds.
      - Project row if_offset (3 mV, 30 seeds at tt) and the datasheet's IF offset line.
+   * - RC1
+     - high
+     - balun_gain read 1.64 dB at ff, 1.32 V, 85 C, with the CG device in triode. The balun
+       NMOS sank 0.17 mA of CG current through Rf.
+     - A foot switch under the balun NMOS, open in HG.
+     - Rows balun_gain_fast_hot_highv, balun_phase_fast_hot_highv.

@@ -179,8 +179,11 @@ def balun(library):
     tap_sw = place(library, top, "balun_tap_sw", (59, 18))
     rb = place(library, top, "balun_xrb", (56.5, 14))
     hold = place(library, top, "balun_xhold", (0.5, -2.5), rotation=-90)
+    foot = place(library, top, "balun_xfoot", (64, 4))
+    tap_foot = place(library, top, "balun_tap_foot", (75.2, 4))
 
     n = mos(top, mn, drain_low=False, gate_reach=37.4)
+    f = mos(top, foot, drain_low=True, gate_reach=63.2)
     p = mos(top, mp, drain_low=True, gate_reach=37.4)
     s = mos(top, sw, drain_low=True, gate_reach=55.4)
 
@@ -225,17 +228,34 @@ def balun(library):
     via_stack(top, fb_x, fb_y, "Metal1", "Metal2", columns=6, bottom_pad=False)
     pin(top, "Metal2", (fb_x - 1, fb_y - 0.195, fb_x + 1, fb_y + 0.195), "fb")
 
-    # VSS: NMOS SOURCES, SUBSTRATE TAPS
-    source = n["source"]
-    vss_y = centre(source)[1]
+    # FOOT: NMOS SOURCES TO THE FOOT SWITCH DRAINS
+    foot_y = centre(n["source"])[1]
+    if abs(centre(f["drain"])[1] - foot_y) > 0.01:
+        raise ValueError("the foot switch's drain bar is off the NMOS source bar")
+    wire(top, "Metal2", [(n["source"][0] + 0.35, foot_y), (f["drain"][0] + 0.35, foot_y)], BAR)
+
+    # VSS: FOOT SWITCH SOURCES, SUBSTRATE TAPS
+    # The NMOS tap meets vss above the foot wire, on Metal3.
     tap_x = centre(tap_mn.boxes("Activ")[0])[0]
-    wire(top, "Metal2", [(source[0] + 0.35, vss_y), (59.5, vss_y)], BAR)
-    via_stack(top, tap_x, vss_y, "Metal1", "Metal2", columns=2, rows=2, bottom_pad=False)
-    via_stack(top, 59.5, vss_y, "Metal2", "Metal3", columns=2, rows=2)
+    tap_y = tap_mn.boxes("Activ")[0][3] - 0.7
+    via_stack(top, tap_x, tap_y, "Metal1", "Metal3", columns=2, bottom_pad=False)
+    wire(top, "Metal3", [(tap_x, tap_y), (59.5, tap_y)], 0.5)
     sw_tap_y = 20.5
     via_stack(top, 59.5, sw_tap_y, "Metal1", "Metal3", columns=2, rows=2, bottom_pad=False)
-    wire(top, "Metal3", [(59.5, vss_y), (59.5, sw_tap_y)], 0.6)
-    pin(top, "Metal3", (59.2, vss_y + 2, 59.8, vss_y + 4), "vss")
+    wire(top, "Metal3", [(59.5, tap_y), (59.5, sw_tap_y)], 0.6)
+    pin(top, "Metal3", (59.2, tap_y + 1, 59.8, tap_y + 3), "vss")
+    source = f["source"]
+    vss_y = centre(source)[1]
+    foot_tap_x = centre(tap_foot.boxes("Activ")[0])[0]
+    wire(top, "Metal2", [(source[0] + 0.35, vss_y), (foot_tap_x, vss_y)], BAR)
+    via_stack(top, foot_tap_x, vss_y, "Metal1", "Metal2", columns=2, rows=2, bottom_pad=False)
+    via_stack(top, source[0] + 0.5, vss_y, "Metal2", "Metal4", columns=2, rows=2)
+    via_stack(top, 59.5, vss_y, "Metal3", "Metal4", columns=2, rows=2)
+    wire(top, "Metal4", [(59.5, vss_y), (source[0] + 0.5, vss_y)], 0.7)
+
+    # HG_ENB: FOOT SWITCH GATE
+    via_stack(top, 63.2, f["gate_y"], "Metal1", "Metal2")
+    pin(top, "Metal2", (63.005, f["gate_y"] - 0.195, 63.395, f["gate_y"] + 0.195), "hg_enb")
 
     # VDD: PMOS SOURCES, WELL TAP, SWITCH GATE
     source = p["source"]

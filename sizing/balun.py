@@ -26,6 +26,7 @@ COUPLING_RATIO = 8        # coupling capacitor over the PMOS gate
 CORNER_HZ = 100e6
 SWITCH_OHM = 200.0        # LG feed switch, w=20u l=0.13u with its gate on vdd, 190 to 230 ohm simulated
 HOLD_OHM = 50e3           # holds the gate at vdd in HG, 0.02 mS on rfin
+FOOT_OHM = 3.0            # NMOS foot switch, w=200u l=0.13u on hg_enb, 2.4 to 4.1 ohm simulated in LG
 NMOS_FINGER_UM = 4.0
 CMIM_F_PER_UM2 = 1.5e-15
 RPPD_OHM_PER_SQ = 260.0
@@ -86,6 +87,7 @@ def main():
     print(f"  Rb {r_bias:.0f} ohm, rppd w=1u l={rppd_length(r_bias, 1.0):.2f}u")
     print(f"  hold {1e-3 * HOLD_OHM:.0f} kohm, rppd w=0.5u l={rppd_length(HOLD_OHM, 0.5):.0f}u")
     print(f"  Rf {RF:.0f} ohm, rppd w=4u l={rppd_length(RF, 4.0):.2f}u")
+    print(f"  foot {FOOT_OHM:.0f} ohm, NMOS gm falls by {100 * (1 - 1 / (1 + nmos['gm'] * FOOT_OHM)):.1f}%")
 
 
 if __name__ == "__main__":

@@ -21,7 +21,7 @@ one 1.2 V supply (1.08 to 1.32 V), from -40 to 85 C.
                                      +---->| Rf     |  rfin (+) -------->|                  |
                                            +--------+                    +------------------+
  iref 50 uA --> bias --> vb_cg vb_fb vb_cs vb_bal vb_mhg vb_mlg vb_lo
- hg, en ------> ctrl --> hg_en hg_enb lg_en lg_enb --> bias, lna
+ hg, en ------> ctrl --> hg_en hg_enb lg_en lg_enb --> bias, lna, balun
 ```
 
 ## Results
@@ -289,7 +289,7 @@ signoff/pending, with its figure and reason.
 |---|---|---|
 | `orobal` | blocks/orobal.spice | rfin lop lon ifp ifn hg en iref vdd vss |
 | `lna` | blocks/lna.spice | in fb outp outn vb_cg vb_fb vb_cs hg_en vdd vss |
-| `balun` | blocks/balun.spice | in fb out vb_bal vdd vss |
+| `balun` | blocks/balun.spice | in fb out vb_bal hg_enb vdd vss |
 | `mixer` | blocks/mixer.spice | rfp_hg rfn_hg rfp_lg rfn_lg lop lon ifp ifn vb_mhg vb_mlg vb_lo vdd vss |
 | `bias` | blocks/bias.spice | iref hg_en hg_enb lg_en lg_enb vb_cg vb_fb vb_cs vb_bal vb_mhg vb_mlg vb_lo vdd vss |
 | `ctrl` | blocks/ctrl.spice (kit cells), blocks/ctrl.sv (RTL) | hg en hg_en hg_enb lg_en lg_enb vdd vss |
