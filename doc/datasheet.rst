@@ -81,8 +81,9 @@ Modes
      - mirror lines off, vb_lo parked near mid-supply, iref still drawn
 
 The decoder gates both enables with en, so a floating hg pin in power-down leaves every path off.
-The gain mode and the enable are static pins, and a mode change settles within the turn-on times
-below.
+The gain mode and the enable are static pins. The turn-on times below are from power-down. A
+change from LG to HG does not settle within the HG turn-on time, because the CS gate recovers
+from the LG input level through its 100 kohm resistor.
 
 Operating conditions
 --------------------

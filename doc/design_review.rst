@@ -6,7 +6,7 @@ margins were closed and its core drawn. Each finding below was shown with a conc
 case. The last column says which run or test covers the finding today, and which part it still
 waits for. DR1 to DR13 are findings on the plan, LR1 to LR5 on the first-cut circuit, RR1 to
 RR9 on the signed-off front-end, QR1 to QR5 on the plan of the quadrature receiver, RL3 and RL6
-to RL9 on the released front-end, and RC1 on the repaired front-end.
+to RL9 on the released front-end, and RC1 and RC2 on the repaired front-end.
 
 .. list-table::
    :header-rows: 1
@@ -336,3 +336,9 @@ to RL9 on the released front-end, and RC1 on the repaired front-end.
        NMOS sank 0.17 mA of CG current through Rf.
      - A foot switch under the balun NMOS, open in HG.
      - Rows balun_gain_fast_hot_highv, balun_phase_fast_hot_highv.
+   * - RC2
+     - low
+     - The datasheet said that a mode change settles within the turn-on times. LG to HG does not,
+       because the CS gate recovers through 100 kohm.
+     - The datasheet says so.
+     - No run. A change to the datasheet alone.
