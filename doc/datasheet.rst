@@ -177,9 +177,9 @@ simulations of the transistors with the LO held at that corner's own gate swing,
 HG transconductance and its knee to two transistor conversion runs with the LO running (-30 and
 -16 dBm), and compares the model with two more running-LO conversion runs (-40 and -22 dBm). The
 model is fitted at 2.42 GHz with a 2.4 GHz LO, so it holds near that frequency only. It does
-not model the IF output's own compression, and its LG gain, fitted with the LO held, reads
-0.50 dB above the transistors at tt and 0.90 dB above at ss_hot_highr. The design notes give
-the fit and its limits.
+not model the IF output's own compression, and its LG gain, fitted with the LO held, read
+0.50 dB above the transistors at tt and 0.90 dB above at ss_hot_highr on an earlier circuit,
+which was not measured again. The design notes give the fit and its limits.
 
 Layout
 ------
@@ -217,8 +217,10 @@ Limitations
 * The switch gates of the mixer reach 1.34 V in HG and 1.41 V in LG at ff_cold with the LO
   running, within the 1.65 V gate rating of the kit's process specification but above the
   supply.
-* The noise figure is specified at 2.4 GHz, 4.32 dB at ss_hot_lowr against the 5 dB limit. The
-  curve against frequency was recorded on the previous circuit (4.60 dB at 0.4 GHz at
-  ss_hot_lowr, ``make curves`` on the circuit of commit 0af2bad) and not again.
+* The noise figure is specified at 2.4 GHz, 4.36 dB at ss_hot_lowr against the 5 dB limit. The
+  curve against frequency was recorded on an earlier circuit (4.60 dB at 0.4 GHz at
+  ss_hot_lowr, ``make curves`` on the circuit of commit 0af2bad) and not again. The curves were
+  not run again after the HG gate coupling corner moved from 100 to 160 MHz, which by the RC
+  corner alone costs about 0.3 dB of HG gain at 0.4 GHz (estimated, not simulated).
 * The model's HG gain and knee are fitted to whole-chain transistor runs, and its LG card is
   fitted with the LO held.

@@ -863,7 +863,10 @@ extracted unless an entry names the schematic. Operating points are ``.op`` on t
 * **Result.** ``signoff run signoff/orobal.toml --only spec,goals`` on the extracted core meets
   the fast-hot rows with 0.71 dB and 2.77 degrees at 1.32 V and 0.62 dB and 2.71 degrees at
   1.08 V. The worst gain imbalance of the five corners is 0.55 dB at ss_cold, the worst phase
-  error 2.99 degrees at ff_cold, and every row holds where it held before.
+  error 2.99 degrees at ff_cold, and every row holds where it held before. ``make crossings``
+  with ff, 1.32 V, 85 C and typical passives added (ff_hot_highv) meets every row at the four
+  crossings, with 0.61 dB and 1.11 degrees at ff_hot_highv. Only stretch rows miss there (HG
+  match at -11.95 dB, switch gates at 1.333 V).
 
 Crossings
 ---------

@@ -26,9 +26,9 @@ one 1.2 V supply (1.08 to 1.32 V), from -40 to 85 C.
 
 ## Results
 
-The last `.ci/run` on a clean clone (commit ef2feca, 2026-12-23, 31 min 31 s and 145 CPU
-minutes on 8 cores with nothing else running, empty HOME) ended each configuration with these
-verdicts:
+The last `.ci/run` on a clean clone (commit e8d1e71, 2026-12-23, 1 h 10 min 35 s and 299 CPU
+minutes on 8 cores, empty HOME) ended each configuration with these verdicts. `make crossings`,
+two simulations at a time, ran beside it for its first 65 minutes.
 
 ```
 SIGNOFF PASS balun: 5 passed; not applicable: lef, rebuilt, goals, faults
@@ -39,132 +39,143 @@ SIGNOFF OPEN orobal (not signed off): 3 passed; open: spec; not applicable: logi
 
 The front-end is not signed off. All that failed in orobal is the project row
 psrr_mismatch_hot, which signoff/pending holds: over the row's 30 seeds at ss_hot_highr the
-worst gives 32.13 dB against 35 dB (HG, seed 14, lop low), and 2 of 30 fall under 35 dB. Over
-120 seeds there 5 fall under 35 dB, against 24 of 120 on the previous release's circuit. Seven
-attempts are recorded in doc/design_notes.rst (Release margins and Front-end repairs), with
-the analysis of the path. Every other row, project rows and the three fast-hot rows included,
-is met at every corner on the extracted core, except two stretch rows on the switch gates'
-voltage (below). All four planted faults are caught, and the four budgets in `[[goal]]` are
-met (HG gain 17.76 dB against 17.5 dB, power 14.21 mW against 15 mW, noise figure 4.32 dB
-against 4.5 dB, and rejection under mismatch at tt 38.18 dB against 38 dB). In that run the
-spec check of orobal took 910 s and its three faults 902 s. The run before it, on commit
-ee4c66b, failed the last of those goals with 37.34 dB (design notes, Front-end repairs).
+worst gives 33.97 dB against 35 dB (HG, seed 13, lop high), and 3 of 30 fall under 35 dB. Over
+120 seeds there 11 fall under 35 dB (3 in HG, 8 in LG), against 5 of 120 before the balun's
+foot switch, which reordered the draws. The attempts are recorded in doc/design_notes.rst
+(Release margins, Front-end repairs, and Fast and hot at the highest supply), with the analysis
+of the path. Every other row, project rows and the five fast-hot rows included, is met at every
+corner on the extracted core, except two stretch rows on the switch gates' voltage (below). All
+four planted faults are caught, and the four budgets in `[[goal]]` are met (HG gain 17.63 dB
+against 17.5 dB, power 14.20 mW against 15 mW, noise figure 4.36 dB against 4.5 dB, and
+rejection under mismatch at tt 39.82 dB against 38 dB). In that run the spec check of orobal
+took 2126 s and its three faults 1930 s. The conversion bench alone took 667 CPU seconds at tt
+on this circuit and 591 s on the circuit of ef2feca, on the same machine on the same day, so
+most of the rise over the 910 s and 902 s recorded for ef2feca is the machine, not the circuit.
 
 `signoff run --release` was last run on the circuit of commit 0af2bad, where it failed orobal
-on its one open item. It was not run on this circuit, which still has psrr_mismatch_hot open,
-so the IP is not released.
+on its one open item. It was not run on this circuit or on that of ef2feca, which still have
+psrr_mismatch_hot open, so the IP is not released.
 
 The table holds the worst figure of each row at each corner from that CI run's `signoff run
 signoff/orobal.toml`, made into Markdown by `python3 -m meas.table VALUES --source "extracted
 core"`. In every run the LNA, balun and bias are their extracted layouts (each run folder's
 cells.spice holds them, and the log names only ctrl and the mixer as simulated from SPICE),
 although signoff's values.csv labels the rows "schematic". The mismatch rows are the worst of
-30 fixed seeds, at tt except psrr_mismatch_hot. The three fast-hot rows sit in the ff_cold
-column but run at 1.08 V and 85 C. The model rows come from the Verilog-A model fitted at each
+30 fixed seeds, at tt except psrr_mismatch_hot. The five fast-hot rows sit in the ff_cold
+column but run at 85 C, at 1.08 V or, for the two named _highv, at 1.32 V. The model rows come from the Verilog-A model fitted at each
 corner to block simulations of the extracted core, and the logic rows from the decoder's RTL,
 its kit cells and its routed layout. The project's own rows follow the locked ones. nf_frontend
 is an estimate from .noise with the LO held, since ngspice has no periodic noise analysis.
 
 | Row | Limit | tt | ss_cold | ss_hot_lowr | ss_hot_highr | ff_cold | Worst | From |
 |---|---|---|---|---|---|---|---|---|
-| function_tt | ≥ 16 dB | 20.08 |  |  |  |  | 20.08 (tt) | extracted core |
-| conversion_gain_hg | ≥ 16 dB | 20.08 | 20.08 | 17.76 | 19.85 | 21.38 | 17.76 (ss_hot_lowr) | extracted core |
-| power_hg | ≤ 19 mW | 14.21 |  |  |  |  | 14.21 (tt) | extracted core |
-| s11_hg | ≤ -8 dB | -12.64 | -13.51 | -12.62 | -12.48 | -11.95 | -11.95 (ff_cold) | extracted core |
-| s11_lg | ≤ -8 dB | -16.02 | -16.91 | -17.01 | -18.09 | -14.47 | -14.47 (ff_cold) | extracted core |
-| s11_hg_stretch | ≤ -12 dB (stretch) | -12.64 |  |  |  |  | -12.64 (tt) | extracted core |
-| nf_lna | ≤ 5 dB | 3.471 | 2.897 | 4.324 | 4.213 | 2.727 | 4.324 (ss_hot_lowr) | extracted core |
-| balun_gain | ≤ 1 dB | 0.06592 | 0.6916 | 0.07586 | 0.07609 | 0.3384 | 0.6916 (ss_cold) | extracted core |
-| balun_phase | ≤ 6 deg | 1.593 | 0.7708 | 0.08695 | 0.4328 | 3.088 | 3.088 (ff_cold) | extracted core |
-| psrr | ≥ 35 dB | 42.89 | 40.91 | 49.6 | 42.85 | 41.33 | 40.91 (ss_cold) | extracted core |
-| psrr_mismatch | ≥ 35 dB | 38.18 |  |  |  |  | 38.18 (tt) | extracted core, worst of 30 seeds |
+| function_tt | ≥ 16 dB | 20 |  |  |  |  | 20 (tt) | extracted core |
+| conversion_gain_hg | ≥ 16 dB | 20 | 19.95 | 17.63 | 19.74 | 21.42 | 17.63 (ss_hot_lowr) | extracted core |
+| power_hg | ≤ 19 mW | 14.2 |  |  |  |  | 14.2 (tt) | extracted core |
+| s11_hg | ≤ -8 dB | -12.67 | -13.51 | -12.63 | -12.47 | -12.18 | -12.18 (ff_cold) | extracted core |
+| s11_lg | ≤ -8 dB | -16.38 | -17.29 | -17.24 | -18.26 | -14.83 | -14.83 (ff_cold) | extracted core |
+| s11_hg_stretch | ≤ -12 dB (stretch) | -12.67 |  |  |  |  | -12.67 (tt) | extracted core |
+| nf_lna | ≤ 5 dB | 3.471 | 2.93 | 4.359 | 4.245 | 2.659 | 4.359 (ss_hot_lowr) | extracted core |
+| balun_gain | ≤ 1 dB | 0.09463 | 0.5461 | 0.2488 | 0.2293 | 0.1727 | 0.5461 (ss_cold) | extracted core |
+| balun_phase | ≤ 6 deg | 1.229 | 1.356 | 0.5678 | 0.9858 | 2.987 | 2.987 (ff_cold) | extracted core |
+| psrr | ≥ 35 dB | 45.42 | 43.11 | 49.66 | 43.03 | 42.5 | 42.5 (ff_cold) | extracted core |
+| psrr_mismatch | ≥ 35 dB | 39.82 |  |  |  |  | 39.82 (tt) | extracted core, worst of 30 seeds |
 | stability_lna | ≥ 45 deg | 180 | 180 | 180 | 180 | 180 | 180 (tt) | extracted core |
 | stability_balun | ≥ 45 deg | 180 | 180 | 180 | 180 | 180 | 180 (tt) | extracted core |
-| startup_balun | ≤ 2000 ns | 1247 | 1607 | 1322 | 1364 | 1243 | 1607 (ss_cold) | extracted core |
-| iip3_hg | ≥ -14 dBm | -5.73 | -6.625 | -4.978 | -7.51 | -5.722 | -7.51 (ss_hot_highr) | model fitted to the extracted core |
-| model_agreement | ≤ 1 dB | 0.01464 | 0.03444 | 0.01593 | 0.03696 | 0.009694 | 0.03696 (ss_hot_highr) | model fitted to the extracted core |
-| p1db_lg | ≥ -8 dBm (stretch) | -1.83 | -3.769 | -2.409 | -3.758 | -0.2465 | -3.769 (ss_cold) | model fitted to the extracted core |
+| startup_balun | ≤ 2000 ns | 1174 | 1565 | 1355 | 1356 | 1239 | 1565 (ss_cold) | extracted core |
+| iip3_hg | ≥ -14 dBm | -5.598 | -6.509 | -4.841 | -7.396 | -5.649 | -7.396 (ss_hot_highr) | model fitted to the extracted core |
+| model_agreement | ≤ 1 dB | 0.01568 | 0.03663 | 0.01755 | 0.04016 | 0.01004 | 0.04016 (ss_hot_highr) | model fitted to the extracted core |
+| p1db_lg | ≥ -8 dBm (stretch) | -1.611 | -3.644 | -2.232 | -3.636 | 0.1647 | -3.644 (ss_cold) | model fitted to the extracted core |
 | logic_bench | ≤ 0 | 0 |  |  |  |  | 0 (tt) | RTL in Icarus, kit cells in ngspice |
 | logic_reset | ≤ 0 | 0 |  |  |  |  | 0 (tt) | RTL in Icarus, kit cells in ngspice |
 | flow_routed | ≤ 0 | 0 |  |  |  |  | 0 (tt) | routed decoder in OpenSTA |
 | flow_slack_slow | ≥ 0 ns | 4.688 |  |  |  |  | 4.688 (tt) | routed decoder in OpenSTA |
 | flow_slack_fast | ≥ 0 ns | 4.283 |  |  |  |  | 4.283 (tt) | routed decoder in OpenSTA |
-| conversion_gain_lg | ≥ 0 dB (stretch) | 8.323 | 9.062 | 5.645 | 8.33 | 10.09 | 5.645 (ss_hot_lowr) | extracted core |
-| if_cm_hg | ≥ 0.5 V | 0.7739 | 0.6834 | 0.7052 | 0.6146 | 0.852 | 0.6146 (ss_hot_highr) | extracted core |
+| conversion_gain_lg | ≥ 0 dB (stretch) | 8.218 | 8.944 | 5.506 | 8.191 | 10 | 5.506 (ss_hot_lowr) | extracted core |
+| if_cm_hg | ≥ 0.5 V | 0.7739 | 0.6834 | 0.7053 | 0.6146 | 0.8521 | 0.6146 (ss_hot_highr) | extracted core |
 | if_cm_lg | ≥ 0.5 V | 0.7575 | 0.6721 | 0.6933 | 0.5996 | 0.8316 | 0.5996 (ss_hot_highr) | extracted core |
-| nf_frontend | ≤ 7.5 dB | 5.375 | 4.42 | 6.915 | 6.607 | 4.082 | 6.915 (ss_hot_lowr) | extracted core |
-| if_offset | ≤ 3 mV | 1.463 |  |  |  |  | 1.463 (tt) | extracted core, worst of 30 seeds |
+| nf_frontend | ≤ 7.5 dB | 5.456 | 4.523 | 7.046 | 6.718 | 4.074 | 7.046 (ss_hot_lowr) | extracted core |
+| if_offset | ≤ 3 mV | 1.756 |  |  |  |  | 1.756 (tt) | extracted core, worst of 30 seeds |
 | stability_lna_open | ≥ 45 deg | 180 | 180 | 180 | 180 | 180 | 180 (tt) | extracted core |
-| stability_balun_open | ≥ 45 deg | 88.64 | 88.04 | 92.8 | 90.63 | 85.03 | 85.03 (ff_cold) | extracted core |
+| stability_balun_open | ≥ 45 deg | 89.05 | 88.53 | 93.38 | 91.18 | 85.36 | 85.36 (ff_cold) | extracted core |
 | stability_lna_short | ≥ 45 deg | 180 | 180 | 180 | 180 | 180 | 180 (tt) | extracted core |
-| stability_balun_short | ≥ 45 deg | 84.09 | 83.56 | 88.57 | 86.35 | 80.47 | 80.47 (ff_cold) | extracted core |
-| balun_gain_mismatch | ≤ 1 dB | 0.1455 |  |  |  |  | 0.1455 (tt) | extracted core, worst of 30 seeds |
-| balun_phase_mismatch | ≤ 6 deg | 2.395 |  |  |  |  | 2.395 (tt) | extracted core, worst of 30 seeds |
-| balun_gain_fast_hot | ≤ 1 dB |  |  |  |  | 0.6002 | 0.6002 (ff_cold) | extracted core |
-| balun_phase_fast_hot | ≤ 6 deg |  |  |  |  | 1.527 | 1.527 (ff_cold) | extracted core |
-| psrr_fast_hot | ≥ 35 dB |  |  |  |  | 47.7 | 47.7 (ff_cold) | extracted core |
-| psrr_mismatch_hot | ≥ 35 dB |  |  |  | 32.13 |  | 32.13 (ss_hot_highr) | extracted core, worst of 30 seeds |
-| powerdown_current | ≤ 75 uA | 57.41 | 56.02 | 57.46 | 56.48 | 57.26 | 57.46 (ss_hot_lowr) | extracted core |
+| stability_balun_short | ≥ 45 deg | 84.43 | 84.02 | 89.16 | 86.92 | 80.72 | 80.72 (ff_cold) | extracted core |
+| balun_gain_mismatch | ≤ 1 dB | 0.1819 |  |  |  |  | 0.1819 (tt) | extracted core, worst of 30 seeds |
+| balun_phase_mismatch | ≤ 6 deg | 1.972 |  |  |  |  | 1.972 (tt) | extracted core, worst of 30 seeds |
+| balun_gain_fast_hot | ≤ 1 dB |  |  |  |  | 0.6165 | 0.6165 (ff_cold) | extracted core |
+| balun_phase_fast_hot | ≤ 6 deg |  |  |  |  | 2.709 | 2.709 (ff_cold) | extracted core |
+| balun_gain_fast_hot_highv | ≤ 1 dB |  |  |  |  | 0.7112 | 0.7112 (ff_cold) | extracted core |
+| balun_phase_fast_hot_highv | ≤ 6 deg |  |  |  |  | 2.766 | 2.766 (ff_cold) | extracted core |
+| psrr_fast_hot | ≥ 35 dB |  |  |  |  | 47.65 | 47.65 (ff_cold) | extracted core |
+| psrr_mismatch_hot | ≥ 35 dB |  |  |  | 33.97 |  | 33.97 (ss_hot_highr) | extracted core, worst of 30 seeds |
+| powerdown_current | ≤ 75 uA | 57.39 | 56 | 57.45 | 56.45 | 57.27 | 57.45 (ss_hot_lowr) | extracted core |
 | device_voltage_hg | ≤ 1.65 V | 1.214 | 1.233 | 1.17 | 1.15 | 1.336 | 1.336 (ff_cold) | extracted core |
 | device_voltage_lg | ≤ 1.65 V | 1.32 | 1.316 | 1.253 | 1.236 | 1.409 | 1.409 (ff_cold) | extracted core |
 | device_voltage_pd | ≤ 1.65 V | 1.2 | 1.08 | 1.08 | 1.08 | 1.32 | 1.32 (ff_cold) | extracted core |
 | device_voltage_hg_supply | ≤ 1.32 V (stretch) | 1.214 | 1.233 | 1.17 | 1.15 | 1.336 | 1.336 (ff_cold) | extracted core |
 | device_voltage_lg_supply | ≤ 1.32 V (stretch) | 1.32 | 1.316 | 1.253 | 1.236 | 1.409 | 1.409 (ff_cold) | extracted core |
-| junction_forward | ≤ 100 mV | 0.3303 | 0.3143 | 0.2967 | 0.2707 | 0.396 | 0.396 (ff_cold) | extracted core |
-| turnon_hg | ≤ 3000 ns | 1523 | 2481 | 1793 | 2191 | 1279 | 2481 (ss_cold) | extracted core |
-| current_margin_hg | ≥ 5 % | 40.5 | 8.181 | 25.73 | 6.877 | 55.49 | 6.877 (ss_hot_highr) | extracted core |
-| current_margin_lg | ≥ 5 % | 30.1 | 17.76 | 10.08 | 5.834 | 55.13 | 5.834 (ss_hot_highr) | extracted core |
-| turnon_lg | ≤ 1500 ns | 631.4 | 779.7 | 601.3 | 749.4 | 651.5 | 779.7 (ss_cold) | extracted core |
-| model_compression | ≤ 1 dB | 0.0001426 | 0.003669 | 0.001777 | 0.01727 | 0.006561 | 0.01727 (ss_hot_highr) | model fitted to the extracted core |
+| junction_forward | ≤ 100 mV | 0.3281 | 0.3125 | 0.2986 | 0.2716 | 0.3939 | 0.3939 (ff_cold) | extracted core |
+| turnon_hg | ≤ 3000 ns | 1500 | 2481 | 1789 | 2188 | 1215 | 2481 (ss_cold) | extracted core |
+| current_margin_hg | ≥ 5 % | 40.4 | 8.181 | 25.71 | 6.854 | 55.2 | 6.854 (ss_hot_highr) | extracted core |
+| current_margin_lg | ≥ 5 % | 30.05 | 17.69 | 9.999 | 5.749 | 55.08 | 5.749 (ss_hot_highr) | extracted core |
+| turnon_lg | ≤ 1500 ns | 621.2 | 769.2 | 590.1 | 744.3 | 646 | 769.2 (ss_cold) | extracted core |
+| model_compression | ≤ 1 dB | 2.964e-05 | 0.003241 | 0.001579 | 0.01757 | 0.006814 | 0.01757 (ss_hot_highr) | model fitted to the extracted core |
 
 Project rows run outside CI, as make targets whose results are recorded on the extracted core.
 The circuit column names the commit whose circuit each record was run on. Records on the
-circuit of 0af2bad were not run again on this one.
+circuits of 0af2bad and ef2feca were not run again on this one.
 
 | Row or record | Limit or budget | Figure | Target | Circuit | Record |
 |---|---|---|---|---|---|
 | psrr_lo_running, 5 MHz ripple with the LO running at tt, worst of HG and LG | ≥ 35 dB (stretch) | 91.95 dB (HG 104.03 dB) | `make psrr-lo` (28 CPU minutes, under a 60-minute time-out) | 0af2bad | doc/curves/psrr_lo_running.csv |
 | HG IIP3 of the transistors at tt, two tones at -25 dBm | ≥ -10 dBm, and the model's -5.73 dBm within 1.5 dB | -5.82 dBm | `make two-tone CORNER=tt` (6 CPU minutes) | ef2feca | doc/records/two_tone_tt.txt |
 | HG IIP3 of the transistors at ss_hot_highr | ≥ -10 dBm, and the model's -7.51 dBm within 1.5 dB | -7.57 dBm | `make two-tone CORNER=ss_hot_highr` | ef2feca | doc/records/two_tone_ss_hot_highr.txt |
-| Supply rejection over 300 mismatch seeds at tt | none under 35 dB | worst 35.80 dB (HG, seed 250), none under 35 dB, 3 under 38 dB (19 on the circuit of 0af2bad) | `make psrr-seeds` | ef2feca | doc/records/psrr_seeds.txt |
+| Supply rejection over 300 mismatch seeds at tt | none under 35 dB | worst 39.14 dB (LG, seed 44), none under 38 dB (3 on the circuit of ef2feca, 19 on that of 0af2bad) | `make psrr-seeds` | 859defe | doc/records/psrr_seeds.txt |
 | LG start-up with the LO running at tt, 3 us, judged on means over each LO period | none, against startup_balun (1247 ns with the LO held) | 1243 ns (1344 ns before the release changes) | `make startup-lo` (about 3 CPU hours) | 0af2bad | doc/records/startup_lo.txt |
 
-The model's IIP3 in the two-tone rows is the CI run's figure at that corner. The lower HG vb_lo
-of this circuit costs 0.8 dB of IIP3 at ss_hot_highr (-6.76 dBm on the circuit of 0af2bad).
+The model's IIP3 in the two-tone rows is the CI run's figure on the circuit of ef2feca. In the
+CI run above the model gives -5.60 dBm at tt and -7.40 dBm at ss_hot_highr. The lower HG vb_lo
+of the circuit of ef2feca cost 0.8 dB of IIP3 at ss_hot_highr (-6.76 dBm on the circuit of
+0af2bad).
 
-Budgets and margins (doc/design_notes.rst, Release margins and Front-end repairs), from the CI
-run above:
+Budgets and margins (doc/design_notes.rst, Release margins, Front-end repairs, and Fast and hot
+at the highest supply), from the CI run above:
 
 - Supply rejection under mismatch at ss_hot_highr (project row psrr_mismatch_hot, 35 dB) is not
-  met: 32.13 dB after seven recorded attempts. At tt the row's 30 seeds give 38.18 dB against
-  the 38 dB budget, a margin of 0.18 dB.
-- HG gain at ss_hot_lowr is 17.76 dB against the 17.5 dB budget, and the LNA noise figure there
-  4.32 dB against 4.5 dB.
-- The front-end noise estimate (project row nf_frontend, 7.5 dB) is 5.38 dB at tt and 6.92 dB at
+  met: 33.97 dB after the recorded attempts. At tt the row's 30 seeds give 39.82 dB against the
+  38 dB budget.
+- HG gain at ss_hot_lowr is 17.63 dB against the 17.5 dB budget, and the LNA noise figure there
+  4.36 dB against 4.5 dB.
+- The front-end noise estimate (project row nf_frontend, 7.5 dB) is 5.46 dB at tt and 7.05 dB at
   ss_hot_lowr. It counts the noise factor at the HG gates and the white IF noise with the LO
   held, and leaves out the LNA's noise at the LO harmonics and the quad's noise while it
   commutates, which the held run cannot see.
-- The IF offset with the LO running, the mean of the two held LO states, is 1.46 mV at the worst
+- The IF offset with the LO running, the mean of the two held LO states, is 1.76 mV at the worst
   of 30 seeds at tt (project row if_offset, 3 mV).
 - HG draws 6.9% and LG 5.8% over the turn-on bench's settling floor at ss_hot_highr (project
   rows current_margin_hg and current_margin_lg, 5%).
-- The LNA gain imbalance at ss_cold is 0.69 dB against 1 dB, and 0.60 dB at the fast-hot point.
+- The LNA gain imbalance at ss_cold is 0.55 dB against 1 dB. At ff and 85 C with wcs resistors
+  it is 0.62 dB at 1.08 V and 0.71 dB at 1.32 V.
 - The switch gates of the mixer reach 1.34 V in HG and 1.41 V in LG at ff_cold with the LO
   running, within the 1.65 V gate rating of the kit's process specification but above the
   1.32 V supply (stretch rows device_voltage_hg_supply and device_voltage_lg_supply, missed).
 
-The model reads the HG conversion gain within 0.037 dB of the transistors at -40 dBm and within
-0.017 dB at -22 dBm at every corner (CI run above). Its HG gm and knee are still fitted to
+The model reads the HG conversion gain within 0.041 dB of the transistors at -40 dBm and within
+0.018 dB at -22 dBm at every corner (CI run above). Its HG gm and knee are still fitted to
 whole-chain transistor conversion runs, so these two rows cannot fail (design review, RL1). Its
 LG card is fitted with the LO held. doc/design_notes.rst (Model) gives the fit and
 these limits.
 
 The crossing runs (`make crossings`, outside CI, extracted core, 2026-12-23, on the circuit of
-commit ef2feca, 18 min and 58 CPU minutes) are recorded in doc/crossings.rst. Every row is met at
-the three crossings except three stretch rows: the switch gates' voltage, which reaches 1.344 V
-in HG and 1.468 V in LG at ss_cold_highv_lowr, and the HG match at tt's stretch limit of -12 dB,
-which reads -11.83 and -11.77 dB at ff_hot_lowv and ss_cold_highv_lowr with the larger LNA
-current. The lowest IF common mode of any point run is 0.559 V in LG at ff_hot_lowv_highr.
+commit 859defe, 65 min and 155 CPU minutes beside the CI run above) are recorded in
+doc/crossings.rst. The four crossings are ff, 1.08 V, 85 C with typical and with wcs passives,
+ss, 1.32 V, -40 C with bcs passives, and ff, 1.32 V, 85 C with typical passives. Every row is met
+at the four except three stretch rows: the switch gates' voltage, which reaches 1.344 V in HG
+and 1.468 V in LG at ss_cold_highv_lowr and 1.333 V at ff_hot_highv, and the HG match at tt's
+stretch limit of -12 dB, which reads -11.86, -11.77 and -11.95 dB at ff_hot_lowv,
+ss_cold_highv_lowr and ff_hot_highv. At ff_hot_highv the LNA gain imbalance is 0.61 dB and the
+phase error 1.11 degrees. The lowest IF common mode of any point run is 0.559 V in LG at
+ff_hot_lowv_highr.
 The `startup` log notes that the operating point of its ramped run, taken at VDD = 0,
 converged only through ngspice's transient fallback. That point is the powered-down start of
 the ramp, and the full-supply run it is judged against has a converged operating point at
@@ -206,7 +217,7 @@ simulates the transistors with the LO held at the switch gates (benches/model/sm
 levels.sp), at the gate swing that the corner's own LO coupling gives, and fits one model card a
 mode (model/fit.py). It then fits the HG transconductance and its tanh knee to two transistor
 conversion runs with the LO running, at -30 and -16 dBm (conversion.sp), because the LO-held
-runs read the HG gain 0.36 to 0.84 dB high. It runs the model (behaviour.sp: a level sweep for
+runs read the HG gain high (up to 0.18 dB in the CI run above, 0.36 to 0.84 dB on earlier circuits). It runs the model (behaviour.sp: a level sweep for
 P1dB, two tones for IIP3, and .noise) and compares it with two more running-LO transistor runs,
 at -40 and -22 dBm. It prints iip3_hg_dbm, p1db_lg_dbm, gain_error_db and compression_error_db,
 with the fit's own figures (held_lo_gain_excess_db and fit_running_miss_db among them), and
@@ -330,8 +341,10 @@ reads the raw files where a figure needs numpy.
 | `flow` | command: stock OpenROAD flow to a routed layout, OpenSTA at the slow and fast corners, no corner | route_violations, slack_slow_ns, slack_fast_ns | 58 s |
 
 CPU times are benchmarks, not gates, measured before the release changes of 2026-12-22 and not
-measured again since, except frontend_noise (2026-12-23) and conversion, which on this circuit
-took 263 s at tt alone on an otherwise idle machine, against 223 s for the circuit of 0af2bad. Each is the user time of one `signoff sim` run at tt on the design machine
+measured again since, except frontend_noise (2026-12-23) and conversion. The conversion bench
+took 667 s at tt alone on an otherwise idle machine on 2026-12-23 on the circuit of 859defe,
+and 591 s on the circuit of ef2feca that day with two short runs beside it, where 263 s had been recorded
+for ef2feca before. Each is the user time of one `signoff sim` run at tt on the design machine
 with the three drawn blocks extracted, while two other simulations shared it
 (psrr and balun include their 30 mismatch seeds). The extracted netlists make the transient
 benches three to four times slower than the schematic.
