@@ -49,8 +49,9 @@ four planted faults are caught, and the four budgets in `[[goal]]` are met (HG g
 against 17.5 dB, power 14.20 mW against 15 mW, noise figure 4.36 dB against 4.5 dB, and
 rejection under mismatch at tt 39.82 dB against 38 dB). In that run the spec check of orobal
 took 2126 s and its three faults 1930 s. The conversion bench alone took 667 CPU seconds at tt
-on this circuit and 591 s on the circuit of ef2feca, on the same machine on the same day, so
-most of the rise over the 910 s and 902 s recorded for ef2feca is the machine, not the circuit.
+on this circuit, and 591 s on the circuit of ef2feca on the same machine on the same day (with
+two short runs beside it), so most of the rise over the 910 s and 902 s recorded for ef2feca
+is the machine, not the circuit.
 
 `signoff run --release` was last run on the circuit of commit 0af2bad, where it failed orobal
 on its one open item. It was not run on this circuit or on that of ef2feca, which still have
@@ -62,10 +63,11 @@ core"`. In every run the LNA, balun and bias are their extracted layouts (each r
 cells.spice holds them, and the log names only ctrl and the mixer as simulated from SPICE),
 although signoff's values.csv labels the rows "schematic". The mismatch rows are the worst of
 30 fixed seeds, at tt except psrr_mismatch_hot. The five fast-hot rows sit in the ff_cold
-column but run at 85 C, at 1.08 V or, for the two named _highv, at 1.32 V. The model rows come from the Verilog-A model fitted at each
-corner to block simulations of the extracted core, and the logic rows from the decoder's RTL,
-its kit cells and its routed layout. The project's own rows follow the locked ones. nf_frontend
-is an estimate from .noise with the LO held, since ngspice has no periodic noise analysis.
+column but run at 85 C, at 1.08 V or, for the two named _highv, at 1.32 V. The model rows come
+from the Verilog-A model fitted at each corner to block simulations of the extracted core, and
+the logic rows from the decoder's RTL, its kit cells and its routed layout. The project's own
+rows follow the locked ones. nf_frontend is an estimate from .noise with the LO held, since
+ngspice has no periodic noise analysis.
 
 | Row | Limit | tt | ss_cold | ss_hot_lowr | ss_hot_highr | ff_cold | Worst | From |
 |---|---|---|---|---|---|---|---|---|
@@ -217,11 +219,12 @@ simulates the transistors with the LO held at the switch gates (benches/model/sm
 levels.sp), at the gate swing that the corner's own LO coupling gives, and fits one model card a
 mode (model/fit.py). It then fits the HG transconductance and its tanh knee to two transistor
 conversion runs with the LO running, at -30 and -16 dBm (conversion.sp), because the LO-held
-runs read the HG gain high (up to 0.18 dB in the CI run above, 0.36 to 0.84 dB on earlier circuits). It runs the model (behaviour.sp: a level sweep for
-P1dB, two tones for IIP3, and .noise) and compares it with two more running-LO transistor runs,
-at -40 and -22 dBm. It prints iip3_hg_dbm, p1db_lg_dbm, gain_error_db and compression_error_db,
-with the fit's own figures (held_lo_gain_excess_db and fit_running_miss_db among them), and
-writes the fitted cards and the model's curves into its run folder. Its transistor decks run
+runs read the HG gain high (up to 0.18 dB in the CI run above, 0.36 to 0.84 dB on earlier
+circuits). It runs the model (behaviour.sp: a level sweep for P1dB, two tones for IIP3, and
+.noise) and compares it with two more running-LO transistor runs, at -40 and -22 dBm. It prints
+iip3_hg_dbm, p1db_lg_dbm, gain_error_db and compression_error_db, with the fit's own figures
+(held_lo_gain_excess_db and fit_running_miss_db among them), and writes the fitted cards and
+the model's curves into its run folder. Its transistor decks run
 side by side, one ngspice thread each.
 
 The planted fault tests/faults/if_load_half_width.patch draws both IF loads at half width, so
@@ -340,14 +343,14 @@ reads the raw files where a figure needs numpy.
 | `logic` | command: Icarus testbench and reset test, kit-cell decoder at tt, no corner | failures, reset_unknowns, checks, cell_mismatches | 4.5 s |
 | `flow` | command: stock OpenROAD flow to a routed layout, OpenSTA at the slow and fast corners, no corner | route_violations, slack_slow_ns, slack_fast_ns | 58 s |
 
-CPU times are benchmarks, not gates, measured before the release changes of 2026-12-22 and not
-measured again since, except frontend_noise (2026-12-23) and conversion. The conversion bench
-took 667 s at tt alone on an otherwise idle machine on 2026-12-23 on the circuit of 859defe,
-and 591 s on the circuit of ef2feca that day with two short runs beside it, where 263 s had been recorded
-for ef2feca before. Each is the user time of one `signoff sim` run at tt on the design machine
-with the three drawn blocks extracted, while two other simulations shared it
-(psrr and balun include their 30 mismatch seeds). The extracted netlists make the transient
-benches three to four times slower than the schematic.
+CPU times are benchmarks, not gates. Each is the user time of one `signoff sim` run at tt on
+the design machine with the three drawn blocks extracted (psrr and balun include their 30
+mismatch seeds). Most were measured before the release changes of 2026-12-22, while two other
+simulations shared the machine, and not measured again since, except frontend_noise
+(2026-12-23) and conversion. The conversion bench took 667 s at tt alone on an otherwise idle
+machine on 2026-12-23 on the circuit of 859defe, and 591 s on the circuit of ef2feca that day
+with two short runs beside it, where 263 s had been recorded for ef2feca before. The extracted
+netlists make the transient benches three to four times slower than the schematic.
 
 ## Packages
 
