@@ -26,9 +26,10 @@ one 1.2 V supply (1.08 to 1.32 V), from -40 to 85 C.
 
 ## Results
 
-The last `.ci/run` on a clean clone (commit e8d1e71, 2026-12-23, 1 h 10 min 35 s and 299 CPU
-minutes on 8 cores, empty HOME) ended each configuration with these verdicts. `make crossings`,
-two simulations at a time, ran beside it for its first 65 minutes.
+The last `.ci/run` on a clean clone (commit 7986985, 2026-12-23, 54 min 40 s and 255 CPU
+minutes on 8 cores with nothing else running, empty HOME) ended each configuration with these
+verdicts. A run on e8d1e71, which differs from it in documents alone, gave the same figures in
+1 h 10 min 35 s and 299 CPU minutes with `make crossings` beside it.
 
 ```
 SIGNOFF PASS balun: 5 passed; not applicable: lef, rebuilt, goals, faults
@@ -48,7 +49,7 @@ corner on the extracted core, except two stretch rows on the switch gates' volta
 four planted faults are caught, and the four budgets in `[[goal]]` are met (HG gain 17.63 dB
 against 17.5 dB, power 14.20 mW against 15 mW, noise figure 4.36 dB against 4.5 dB, and
 rejection under mismatch at tt 39.82 dB against 38 dB). In that run the spec check of orobal
-took 2126 s and its three faults 1930 s. The conversion bench alone took 667 CPU seconds at tt
+took 1605 s and its three faults 1527 s. The conversion bench alone took 667 CPU seconds at tt
 on this circuit, and 591 s on the circuit of ef2feca on the same machine on the same day (with
 two short runs beside it), so most of the rise over the 910 s and 902 s recorded for ef2feca
 is the machine, not the circuit.
